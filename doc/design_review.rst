@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan of cotton-rx was reviewed before any circuit was designed. Each
+finding below was shown with a failing case, worked through by hand against
+the plan, and closed by a change to the plan or kept with a reason. The last
+column names the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - The settle bench ran the LO. At each LO peak the quad sources move about
+       0.2 V, so the supply currents carry 20 to 25% ripple at 4.86 GHz and never
+       settle within 1%, and 5 ps steps over 8 us take over an hour a corner.
+     - serious
+     - Only the conv bench runs the LO. Every other bench holds the RF and LO
+       sources at 0 V behind 50 ohm, and settle allows 1 ns steps.
+     - settle bench at every corner in ``signoff run``
+   * - R2
+     - The Gm and quad gates sit behind capacitors and their bias nets had no
+       ports, so they floated. The cascode gate had no bias, and the Gilbert cell
+       still listed a tail.
+     - serious
+     - Ports vb_gm and lo_cm on ``gilbert`` and ``mirrors``, vb_lna and vdd_lna
+       on ``lna`` and ``core``, the cascode gate on vdd_lna with a local MIM, and
+       a tail-less Gm pair.
+     - the operating point of every bench, and the operating-point table of
+       the README
+   * - R3
+     - At 85 C ngspice makes the 50 ohm source noisy at 358 K, so a true NF of
+       4.0 dB reads 3.47 dB and the row passes a failing LNA.
+     - serious
+     - The source resistor of the noise bench is noiseless and the
+       measurement adds its noise at 290 K. An instance temp=16.85 was tried
+       first and is read by ngspice 45 as 317 K (see the failures).
+     - ``test_hot_attenuator_is_referred_to_290_kelvin`` (a matched 6 dB
+       attenuator at 85 C reads 1 + (L - 1)·358/290), and the noise bench at
+       every corner
+   * - R4
+     - A log sweep has at most one point in 2.40 to 2.48 GHz, so a detuned band
+       edge reads about 1.3 dB better than it is. A 50 ohm port at lna_out
+       loads the LNA in place of the mixer and draws about 20 mA through Ld.
+     - serious
+     - A linear sweep of 17 points over the band for S11, and port 2
+       AC-coupled at lna_out with a 5 kohm reference impedance.
+     - the sparam bench, and ``test_reflection_at_either_band_edge``
+   * - R5
+     - A sample whose operating point lands in the reference's zero-current
+       state has both IF nodes at the supply and pulls the offset sigma down.
+     - serious
+     - The offset is taken at the end of a supply-ramp transient, and every
+       sample must draw at least 1 mA (row ``offset_sample_alive``).
+     - the offset run, and the cut start-up fault
+   * - R6
+     - At ss_hot the load drop grows to about 0.31 V and the quad sources rise
+       about 0.2 V at the LO peak, which left the quad in triode. At ss_cold the
+       LO common mode needed 1.10 V.
+     - serious
+     - The tail-less Gm pair, quad sources near 0.2 V at the LO zero crossing
+       and lo_cm set by a replica.
+     - the conv bench at ss_hot and ss_cold; the crossing run at ss, 85 C and
+       1.08 V with bcs passives is not yet made
+   * - R7
+     - With the supply settled, en rising from 0 leaves a start-up that relies
+       on ramp coupling in the zero-current state.
+     - serious
+     - The settle bench holds en low for 1 us after the ramp and raises it with a
+       1 ns edge, with rows ``en_settling`` and ``en_startup``.
+     - the settle bench at every corner, and the cut start-up fault
+   * - R8
+     - A higher LNA code lowers K (ib = 11 at ff_cold) and a lower one costs
+       gain (ib = 00 at the slow corners).
+     - serious
+     - k_min and mu_min are the least over all four codes, each code written to
+       its own file, so a failed pass leaves a missing file and not an old
+       value. Gain, NF, S11 and power are guaranteed at ib = 10.
+     - the sparam bench
+   * - R9
+     - One 0.3 us pole after a 0.3 us start reaches 1% at 1.68 us, and two in
+       cascade at 2.29 us, over the limit.
+     - serious
+     - The time constants from the reference to any bias current add up to at
+       most 0.3 us at ss_cold with wcs passives.
+     - the settle bench at ss_cold
+   * - N1
+     - A locked limits file for the analog configuration of the core was
+       thought to be needed.
+     - none
+     - Not taken. The lock check compares the locked files and only notes a
+       configuration with no locked limits of its own name.
+     - the lock check of ``signoff run``
+   * - N2
+     - The own script for LU.b and the wide-metal spacing rules is dropped.
+     - none
+     - Not taken. These rules are in the kit's KLayout deck, which the drc
+       check of the sign-off runs, and the project writes no copy of a check
+       that its sign-off makes.
+     - the drc check, once the core is drawn

@@ -1,0 +1,119 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import noise, settle, spectrum, twoport, wrdata
+
+SUPPLIES = ["i(vlna)", "i(vmix)", "i(vif)", "i(vbias)"]
+CODES = ["00", "01", "10", "11"]
+GUARANTEED_CODE = "10"
+
+
+def show(name, value):
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def conv(folder):
+    setup = (folder / "conv_setup.txt").read_text().split()
+    if len(setup) != 2:
+        raise ValueError("conv_setup.txt must hold the rf and lo frequencies")
+    rf, lo = (float(word) for word in setup)
+    names = ["v(rf_in)", "v(if_p)", "v(if_n)", "v(lo_p)", "v(lo_n)", "v(vdd)"] + SUPPLIES
+    data = wrdata.read(folder / "conv.txt", names)
+    time = data["scale"]
+    start, stop = 150e-9, 250e-9
+    intermediate = rf - lo
+    if intermediate <= 0:
+        raise ValueError("the rf tone must lie above the lo")
+
+    rf_in = spectrum.tone(time, data["v(rf_in)"], rf, start, stop)
+    if_diff = data["v(if_p)"] - data["v(if_n)"]
+    if_out = spectrum.tone(time, if_diff, intermediate, start, stop)
+    lo_drive = spectrum.tone(time, data["v(lo_p)"] - data["v(lo_n)"], lo, start, stop)
+    lo_out = spectrum.tone(time, if_diff, lo, start, stop)
+    supply_power = sum(data["v(vdd)"] * data[name] for name in SUPPLIES)
+
+    show("gain_db", 20 * np.log10(abs(if_out) / abs(rf_in)))
+    show("power_mw", 1e3 * spectrum.mean(time, supply_power, start, stop))
+    show("lo_feedthrough_db", 20 * np.log10(abs(lo_out) / abs(lo_drive)))
+    show("if_amplitude_mv", 1e3 * abs(if_out))
+
+
+def noise_figure(folder):
+    data = wrdata.read(folder / "noise.txt", ["inoise_spectrum", "onoise_spectrum"])
+    frequency = data["scale"]
+    point = np.argmin(abs(frequency - 2.44e9))
+    if abs(frequency[point] - 2.44e9) > 1e3:
+        raise ValueError("the noise run has no point at 2.44 GHz")
+    show("lna_nf_db", noise.noise_figure_db(data["inoise_spectrum"][point]))
+
+
+def sparam(folder):
+    names = ["s11", "s12", "s21", "s22"]
+    worst_k = worst_mu = np.inf
+    for code in CODES:
+        wide = wrdata.read(folder / f"sparam_wide_{code}.txt", names, complex_values=True)
+        band = wrdata.read(folder / f"sparam_band_{code}.txt", names, complex_values=True)
+        if wide["scale"][0] > 100e6 * 1.001 or wide["scale"][-1] < 10e9 * 0.999:
+            raise ValueError(f"the wide sweep of code {code} does not span 0.1 to 10 GHz")
+        k = np.min(twoport.rollett_k(wide["s11"], wide["s12"], wide["s21"], wide["s22"]))
+        m = np.min(twoport.mu(wide["s11"], wide["s12"], wide["s21"], wide["s22"]))
+        s11 = twoport.worst_return_loss_db(band["scale"], band["s11"], 2.40e9, 2.48e9)
+        show(f"k_min_code{code}", k)
+        show(f"mu_min_code{code}", m)
+        show(f"s11_max_db_code{code}", s11)
+        worst_k, worst_mu = min(worst_k, k), min(worst_mu, m)
+        if code == GUARANTEED_CODE:
+            show("s11_max_db", s11)
+    show("k_min", worst_k)
+    show("mu_min", worst_mu)
+
+
+def settling(folder):
+    data = wrdata.read(folder / "settle.txt", ["v(vdd)", "v(en)"] + SUPPLIES)
+    time, supply, enable = data["scale"], data["v(vdd)"], data["v(en)"]
+    currents = {name: data[name] for name in SUPPLIES}
+    total = sum(currents.values())
+
+    # The supply ends at exactly 1.08 V at the slow corners, so the start of
+    # settling is taken from the ramp's end and not from a crossing.
+    final_supply = supply[-1]
+    ramp_end = time[np.flatnonzero(supply >= final_supply * (1 - 1e-9))[0]]
+    start = ramp_end * 1.08 / final_supply
+    disable = settle.crossing(time, enable, final_supply / 2, rising=False, after=ramp_end)
+    enable_edge = settle.crossing(time, enable, final_supply / 2, rising=True, after=disable)
+
+    ramp_time, _ = settle.worst_settling_time(time, currents, start, disable - 20e-9)
+    enable_time, _ = settle.worst_settling_time(time, currents, enable_edge, time[-1])
+    show("settle_us", 1e6 * ramp_time)
+    show("idd_ma", 1e3 * np.interp(start + 2e-6, time, total))
+    show("en_settle_us", 1e6 * enable_time)
+    show("en_idd_ma", 1e3 * np.interp(enable_edge + 2e-6, time, total))
+    show("off_idd_ua", 1e6 * np.interp(enable_edge - 10e-9, time, total))
+
+
+BENCHES = {"conv": conv, "noise": noise_figure, "sparam": sparam, "settle": settling}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m measure {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder or not Path(folder).is_dir():
+        print(f"measure: no run folder {folder}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](Path(folder))
+    except (OSError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

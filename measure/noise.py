@@ -1,0 +1,14 @@
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+
+
+def noise_figure_db(added_noise, source_ohms=50.0):
+    """Noise figure from the input-referred noise density (V/rtHz) that a
+    circuit adds to a noiseless source resistor, referred to 290 K."""
+    added_noise = np.asarray(added_noise, dtype=float)
+    if np.any(~np.isfinite(added_noise)) or np.any(added_noise < 0):
+        raise ValueError("input noise must be finite and not negative")
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms
+    return 10 * np.log10(1 + added_noise ** 2 / source)

@@ -1,0 +1,232 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import __main__ as post
+from measure import noise, settle, spectrum, spread, twoport, wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_columns(path, scale, columns, complex_values=False):
+    table = []
+    for column in columns:
+        table.append(scale)
+        if complex_values:
+            table += [np.real(column), np.imag(column)]
+        else:
+            table.append(column)
+    np.savetxt(path, np.column_stack(table))
+
+
+# wrdata files
+
+def test_read_rejects_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        wrdata.read(tmp_path / "absent.txt", ["v(a)"])
+
+
+def test_read_rejects_text(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("1 2\nthree four\n")
+    with pytest.raises(ValueError):
+        wrdata.read(path, ["v(a)"])
+
+
+def test_read_rejects_nan_and_wrong_width(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text("0 1\n1 nan\n")
+    with pytest.raises(ValueError):
+        wrdata.read(path, ["v(a)"])
+    path.write_text("0 1 0 2\n1 1 1 2\n")
+    with pytest.raises(ValueError):
+        wrdata.read(path, ["v(a)"])
+
+
+def test_read_complex_columns(tmp_path):
+    path = tmp_path / "s.txt"
+    scale = np.array([1e9, 2e9])
+    write_columns(path, scale, [np.array([0.1 + 0.2j, 0.3 - 0.4j])], complex_values=True)
+    data = wrdata.read(path, ["s11"], complex_values=True)
+    assert data["s11"][1] == pytest.approx(0.3 - 0.4j)
+
+
+# tones
+
+def uneven_time(stop, count, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    time = np.concatenate([[0], np.cumsum(steps)])
+    return time * stop / time[-1]
+
+
+def test_tone_amplitude_and_phase():
+    time = uneven_time(250e-9, 60000)
+    value = 0.37 * np.cos(2 * np.pi * 2.44e9 * time + 0.5) + 0.2 * np.cos(2 * np.pi * 2.43e9 * time)
+    amplitude = spectrum.tone(time, value, 2.44e9, 150e-9, 250e-9)
+    assert abs(amplitude) == pytest.approx(0.37, rel=1e-3)
+    shifted = amplitude * np.exp(-2j * np.pi * 2.44e9 * 150e-9)
+    assert np.angle(shifted) == pytest.approx(0.5, abs=1e-2)
+
+
+def test_tone_needs_whole_periods_inside_the_run():
+    time = np.linspace(0, 250e-9, 5001)
+    with pytest.raises(ValueError):
+        spectrum.tone(time, np.sin(time), 15e6, 150e-9, 250e-9)
+    with pytest.raises(ValueError):
+        spectrum.tone(time, np.sin(time), 10e6, 200e-9, 300e-9)
+
+
+def test_conv_figures(tmp_path, capsys):
+    time = uneven_time(250e-9, 60000)
+    rf = 1e-3 * np.cos(2 * np.pi * 2.44e9 * time)
+    intermediate = 5e-3 * np.cos(2 * np.pi * 10e6 * time)
+    lo = 0.3 * np.sin(2 * np.pi * 2.43e9 * time)
+    supply = np.full_like(time, 1.2)
+    currents = [np.full_like(time, amps) for amps in (2.5e-3, 2e-3, 0.6e-3, 0.3e-3)]
+    write_columns(tmp_path / "conv.txt", time,
+                  [rf, intermediate, -intermediate, lo, -lo, supply] + currents)
+    (tmp_path / "conv_setup.txt").write_text("2.44E+09 2.43E+09\n")
+    assert post.main(["conv", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(20.0, abs=0.02)
+    assert float(figures["power_mw"]) == pytest.approx(6.48, rel=1e-3)
+
+
+def test_conv_refuses_lo_above_rf(tmp_path):
+    time = np.linspace(0, 250e-9, 20001)
+    write_columns(tmp_path / "conv.txt", time, [np.zeros_like(time)] * 10)
+    (tmp_path / "conv_setup.txt").write_text("2.42E+09 2.43E+09\n")
+    assert post.main(["conv", str(tmp_path)]) == 1
+
+
+# noise figure
+
+def test_noise_figure_of_a_3_db_circuit():
+    density = np.sqrt(4 * noise.BOLTZMANN * 290 * 50)
+    assert noise.noise_figure_db(density) == pytest.approx(10 * np.log10(2), abs=1e-6)
+    assert noise.noise_figure_db(density, source_ohms=100) == pytest.approx(10 * np.log10(1.5), abs=1e-6)
+
+
+def test_noise_figure_rejects_bad_noise():
+    with pytest.raises(ValueError):
+        noise.noise_figure_db(-1e-9)
+    with pytest.raises(ValueError):
+        noise.noise_figure_db(np.nan)
+
+
+def test_hot_attenuator_is_referred_to_290_kelvin(tmp_path, capsys):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    shutil.copy(CASES / "attenuator.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "attenuator.sp"], cwd=tmp_path, check=True,
+                   capture_output=True)
+    assert post.main(["noise", str(tmp_path)]) == 0
+    figure = float(capsys.readouterr().out.split(" = ")[1])
+    loss = 10 ** 0.6
+    expected = 10 * np.log10(1 + (loss - 1) * 358.15 / 290)
+    assert figure == pytest.approx(expected, abs=0.03)
+
+
+# two-ports
+
+def test_matched_attenuator_is_stable():
+    s11 = s22 = np.array([0j])
+    s12 = s21 = np.array([0.5 + 0j])
+    assert twoport.rollett_k(s11, s12, s21, s22)[0] == pytest.approx(2.125)
+    assert twoport.mu(s11, s12, s21, s22)[0] == pytest.approx(4.0)
+
+
+def test_negative_resistance_two_port_is_unstable():
+    s11 = np.array([1.2 + 0j])
+    s22 = np.array([0.3 + 0j])
+    s12 = np.array([0.1 + 0j])
+    s21 = np.array([3.0 + 0j])
+    assert twoport.rollett_k(s11, s12, s21, s22)[0] < 1
+    assert twoport.mu(s11, s12, s21, s22)[0] < 1
+
+
+@pytest.mark.parametrize("edge", [0, -1])
+def test_reflection_at_either_band_edge(edge):
+    frequency = np.linspace(2.40e9, 2.48e9, 17)
+    s11 = np.full(17, 0.1 + 0j)
+    s11[edge] = 0.5j
+    assert twoport.worst_return_loss_db(frequency, s11, 2.40e9, 2.48e9) == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_band_needs_nine_points_and_both_edges():
+    with pytest.raises(ValueError):
+        twoport.worst_return_loss_db(np.linspace(2.40e9, 2.48e9, 8), np.zeros(8), 2.40e9, 2.48e9)
+    with pytest.raises(ValueError):
+        twoport.worst_return_loss_db(np.linspace(2.40e9, 2.46e9, 17), np.zeros(17), 2.40e9, 2.48e9)
+
+
+# settling
+
+def exponential(time, start, tau, final=1e-3):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+
+
+def test_settling_of_one_pole():
+    time = np.linspace(0, 5e-6, 50001)
+    current = exponential(time, 1e-6, 0.2e-6)
+    assert settle.settling_time(time, current, 1e-6, 5e-6) == pytest.approx(0.2e-6 * np.log(100), rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_worst_settling_in_both_orders(order):
+    time = np.linspace(0, 5e-6, 50001)
+    taus = {"fast": 0.1e-6, "slow": 0.3e-6}
+    currents = {name: exponential(time, 1e-6, taus[name]) for name in order}
+    worst, slowest = settle.worst_settling_time(time, currents, 1e-6, 5e-6)
+    assert slowest == "slow"
+    assert worst == pytest.approx(0.3e-6 * np.log(100), rel=1e-3)
+
+
+def test_crossing_tells_rising_from_falling():
+    time = np.linspace(0, 10e-6, 10001)
+    pulse = np.where((time > 2e-6) & (time < 6e-6), 1.0, 0.0)
+    assert settle.crossing(time, pulse, 0.5, rising=True) == pytest.approx(2e-6, abs=2e-9)
+    assert settle.crossing(time, pulse, 0.5, rising=False) == pytest.approx(6e-6, abs=2e-9)
+
+
+def test_settle_figures(tmp_path, capsys):
+    time = np.linspace(0, 9e-6, 90001)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.08
+    enable = np.where((time > 5e-6) & (time < 6e-6), 0.0, supply)
+    slow = exponential(time, 1e-6, 0.25e-6, 2.5e-3)
+    slow = np.where(time < 5e-6, slow, exponential(time, 6e-6, 0.25e-6, 2.5e-3))
+    fast = np.where(time < 5e-6, exponential(time, 1e-6, 0.05e-6, 2e-3),
+                    exponential(time, 6e-6, 0.05e-6, 2e-3))
+    flat = np.where((time > 5e-6) & (time < 6e-6), 0.0, 0.5e-3)
+    write_columns(tmp_path / "settle.txt", time, [supply, enable, fast, slow, flat, flat])
+    assert post.main(["settle", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["settle_us"]) == pytest.approx(0.25 * np.log(100), rel=2e-3)
+    assert float(figures["en_settle_us"]) == pytest.approx(0.25 * np.log(100), rel=2e-3)
+    assert float(figures["idd_ma"]) == pytest.approx(5.5, rel=1e-3)
+
+
+# command line
+
+def test_missing_folder_and_files_fail(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["settle"]) == 2
+    assert post.main(["sparam", str(tmp_path)]) == 1
+    assert post.main(["nonsense", str(tmp_path)]) == 2
+
+
+# mismatch spread
+
+def test_sigma_of_a_known_sample():
+    assert spread.sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(1.2909944, rel=1e-6)
+    assert spread.sigma([-4.0, 3.0, -2.0, 1.0]) == pytest.approx(spread.sigma([1.0, -2.0, 3.0, -4.0]))
+
+
+def test_sigma_refuses_one_value_or_nan():
+    with pytest.raises(ValueError):
+        spread.sigma([2.0])
+    with pytest.raises(ValueError):
+        spread.sigma([1.0, np.nan])
