@@ -8,7 +8,7 @@ JOBS ?= 4
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: typ corners mc test measure-tests signoff venv clean
+.PHONY: typ corners mc test measure-tests signoff venv clean op-table
 
 venv: .venv/done
 
@@ -17,19 +17,29 @@ venv: .venv/done
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
+# A bad RF or LO stops make with one line before anything runs.
+ifneq ($(filter typ,$(MAKECMDGOALS)),)
+TONES := $(shell /usr/bin/python3 scripts/tones.py '$(RF)' '$(LO)' 2>&1)
+ifeq ($(findstring frf=,$(TONES)),)
+$(error $(TONES))
+endif
+endif
+
 typ: venv
-	@tones=$$(python3 scripts/tones.py $(RF) $(LO)) || exit 1; \
-	printf '%s\n' conv noise sparam | xargs -P 3 -I{} sh -c 'scripts/sim {} tt '"$$tones"' > build/typ.{}.log 2>&1 || { cat build/typ.{}.log; exit 1; }' \
+	@mkdir -p build
+	@printf '%s\n' conv noise sparam | xargs -P 3 -I{} sh -c 'scripts/sim {} tt $(TONES) > build/typ.{}.log 2>&1 || { cat build/typ.{}.log; exit 1; }' \
 	  && echo "tt, schematic, RF $(RF), LO $(LO), ib = 10" \
 	  && grep -h -E '^(gain_db|power_mw|lna_nf_db|s11_max_db) = ' build/typ.conv.log build/typ.noise.log build/typ.sparam.log
 
 corners: venv
+	@mkdir -p build
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do echo "$$bench $$corner"; done; done \
 	  | xargs -P $(JOBS) -n 2 sh -c 'scripts/sim $$0 $$1 > build/corner.$$1.$$0.log 2>&1 || echo "$$0 at $$1 failed: see build/corner.$$1.$$0.log"'
 	@for corner in $(CORNERS); do echo "$$corner, schematic:"; \
 	  for bench in $(BENCHES); do sed -n 's/^\([a-z_0-9]* = \)/  '"$$bench"'.\1/p' build/corner.$$corner.$$bench.log; done; done
 
 mc: venv
+	@mkdir -p build
 	@seq 1 $(SAMPLES) | xargs -P $(JOBS) -I{} sh -c 'scripts/sim offset tt {} vdd=$(VDD) > build/mc.{}.log 2>&1 || echo "sample {} failed: see build/mc.{}.log"'
 	@echo "tt, $(VDD) V, $(SAMPLES) mismatch samples, schematic:"
 	@cat $$(seq -f 'build/mc.%g.log' 1 $(SAMPLES)) | python3 -m measure.spread
@@ -46,3 +56,6 @@ test: measure-tests signoff
 
 clean:
 	rm -rf build
+
+op-table:
+	python3 scripts/op_table.py > doc/operating_point.md

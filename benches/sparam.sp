@@ -45,6 +45,8 @@ foreach code 00 01 10 11
   else
     alter vib0 dc = $&supply
   end
+  op
+  echo $&i(vlna) $&i(vmix) $&i(vif) $&i(vbias) > sparam_supply_{$code}.txt
   sp dec 50 100meg 10g
   wrdata sparam_wide_{$code}.txt S_1_1 S_1_2 S_2_1 S_2_2
   sp lin 17 2.40g 2.48g

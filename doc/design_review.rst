@@ -65,8 +65,8 @@ column names the test or run that now covers it.
      - serious
      - The tail-less Gm pair, quad sources near 0.2 V at the LO zero crossing
        and lo_cm set by a replica.
-     - the conv bench at ss_hot and ss_cold; the crossing run at ss, 85 C and
-       1.08 V with bcs passives is not yet made
+     - the conv bench at ss_hot and ss_cold, and the crossing run at ss, 85 C
+       and 1.08 V with bcs passives (``doc/crossings.rst``)
    * - R7
      - With the supply settled, en rising from 0 leaves a start-up that relies
        on ramp coupling in the zero-current state.

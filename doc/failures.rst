@@ -4,12 +4,96 @@ Design failures
 Each entry is a failure met while designing cotton-rx, with its cause and the
 fix that was made.
 
-Noise source at the wrong temperature
--------------------------------------
+Benches
+-------
 
-The noise bench first held its 50 ohm source at 290 K with an instance
-parameter ``temp=16.85``. A source resistor alone then read a noise figure of
-0.39 dB instead of 0 dB. ngspice 45 takes that instance temperature as 317 K
-at every circuit temperature, while ``dtemp`` works as documented. The source
-resistor is now noiseless (``noisy=0``) and the measurement adds its noise at
-290 K, which a test with a matched attenuator at 85 C checks.
+Noise source at the wrong temperature
+   The noise bench first held its 50 ohm source at 290 K with an instance
+   parameter ``temp=16.85``. A source resistor alone then read a noise figure
+   of 0.39 dB instead of 0 dB. ngspice 45 takes that instance temperature as
+   317 K at every circuit temperature, while ``dtemp`` works as documented.
+   The source resistor is now noiseless (``noisy=0``) and the measurement adds
+   its noise at 290 K, which a test with a matched attenuator at 85 C checks.
+
+LNA
+---
+
+Load tuned by the mixer input alone
+   With Ld resonating only the Gm input of the mixer, Ld had to be 14.6 nH
+   and the LNA gain reached 29 dB, far more than the plan wants and very
+   narrow. A 0.7 pF MIM now tunes 3.9 nH, and an rppd across the load sets the
+   gain near 14.5 dB and widens the band, so that the corners do not detune it.
+
+Noise figure flattered by the default transistor model
+   The default sg13_lv model has no gate or substrate resistance and read
+   about 1 dB better NF than the kit's rf model (1.23 against 2.22 dB at tt).
+   Both LNA devices use ``rfmode=1`` and were sized and tuned again with it,
+   and they must be drawn with the rf transistor cell.
+
+Slow gate bias
+   With a 4 pF DC block the gate-bias time constant was 116 ns at ss_cold, a
+   large share of the settling budget. The DC block is now 2.2 pF (68 ns).
+
+Mixer input lossier than its stand-in
+   The real Gm input is about 2.95 kohm in parallel with 0.26 pF at 2.44 GHz,
+   against 23 kohm and 0.16 pF for the stand-in the LNA was first tuned with.
+   It moved the load resonance to 2.34 GHz and cost 1.7 dB. The tuning MIM
+   went from 0.8 to 0.7 pF and the load rppd from 1.65 to 2.6 kohm.
+
+Gilbert cell and IF followers
+-----------------------------
+
+Followers slewing on LO ripple
+   The followers lost 2.5 dB in the transient against their small-signal
+   gain, because 64 mV of 4.9 GHz common-mode ripple on the mix nodes drove
+   them into slewing. Each mix node now has 1 pF to ground (a 520 MHz pole
+   with the load).
+
+Too little chain gain with a small quad
+   With a 28 um quad and one rppd unit a load, the gain from the Gm gate to
+   the IF was 5.0 to 5.4 dB at every corner, below its 5.5 dB share, mainly
+   from soft switching at 0.28 V of LO on the gates. The quad is now 80 um,
+   the LO coupling 2 pF, and each load 1.2 units (306 ohm).
+
+Gm current moved by the LO
+   With the LO running, each Gm device carried 1.17 mA against 0.93 mA at DC,
+   because the LO lifts the mean drain voltage. The bias diode now sits under a
+   quad replica so that its drain follows the Gm drains, and the mirror ratio
+   is 23 to 1.
+
+LO common mode from a resistor level
+   A common mode set by a current in a resistor followed the load drop and
+   took the quad headroom away when hot. lo_cm is now the gate-source voltage
+   of a quad replica multiplied by a resistor ratio. Its PMOS source, first
+   at the edge of triode at ss_hot, was widened.
+
+Mismatch draws that did not repeat
+   ``set rndseed`` in the control section did not make mismatch samples
+   repeatable. Every mismatch run uses ``.option seed`` in the deck.
+
+Bias
+----
+
+Reference current off target
+   With 32 rppd units the reference currents were 33% high. The resistor is
+   now 34 units and the reference diode width trims the typical current.
+
+Numerical ringing with the block off
+   Trapezoidal integration showed 2.8 uA of alternating current with the block
+   powered down. Every transient uses Gear integration.
+
+Reference current rising with supply
+   The lv NMOS keeps a high output conductance even at long L, so the loop
+   current rose 11% from 1.08 to 1.32 V. A larger K, longer L and longer PMOS
+   brought this only to 6.6%. A cascode on the wide device holds it to 2 to 3%.
+
+Slow settling after en
+   PMOS mirror units at L = 2 um put about 3.5 pF on the mirror line, and the
+   currents took about 1 us to settle after en. The units are now L = 1 um.
+
+Start-up that released too early or too late
+   The first start-up sensed its own injected current and released before the
+   loop ran, so start-up took 0.4 to 0.7 us. The sense device is now an eighth
+   of the reference diode and the kick device is stronger. One variant's
+   pull-up was then so strong that the kick stayed on and the currents read
+   4% high, so the pull-up is now 0.15 um by 20 um.

@@ -11,6 +11,18 @@ CODES = ["00", "01", "10", "11"]
 GUARANTEED_CODE = "10"
 
 
+def alive(path, least=1e-3):
+    """Refuses an operating point in the reference's zero-current state, which
+    is also a dc solution and would leave the lna passive and stable."""
+    currents = [float(word) for word in path.read_text().split()]
+    if len(currents) != len(SUPPLIES):
+        raise ValueError(f"{path.name} must hold {len(SUPPLIES)} supply currents")
+    if sum(currents) < least:
+        raise ValueError(f"{path.name}: the operating point draws {sum(currents) * 1e3:.3g} mA, "
+                         "the reference has not started")
+    return sum(currents)
+
+
 def show(name, value):
     if not np.isfinite(value):
         raise ValueError(f"{name} is not finite")
@@ -44,6 +56,7 @@ def conv(folder):
 
 
 def noise_figure(folder):
+    alive(folder / "noise_supply.txt")
     data = wrdata.read(folder / "noise.txt", ["inoise_spectrum", "onoise_spectrum"])
     frequency = data["scale"]
     point = np.argmin(abs(frequency - 2.44e9))
@@ -56,6 +69,7 @@ def sparam(folder):
     names = ["s11", "s12", "s21", "s22"]
     worst_k = worst_mu = np.inf
     for code in CODES:
+        alive(folder / f"sparam_supply_{code}.txt")
         wide = wrdata.read(folder / f"sparam_wide_{code}.txt", names, complex_values=True)
         band = wrdata.read(folder / f"sparam_band_{code}.txt", names, complex_values=True)
         if wide["scale"][0] > 100e6 * 1.001 or wide["scale"][-1] < 10e9 * 0.999:

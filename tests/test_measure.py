@@ -121,6 +121,7 @@ def test_hot_attenuator_is_referred_to_290_kelvin(tmp_path, capsys):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     shutil.copy(CASES / "attenuator.sp", tmp_path)
+    (tmp_path / "noise_supply.txt").write_text("1e-3 0 0 0\n")
     subprocess.run(["ngspice", "-b", "attenuator.sp"], cwd=tmp_path, check=True,
                    capture_output=True)
     assert post.main(["noise", str(tmp_path)]) == 0
@@ -230,3 +231,12 @@ def test_sigma_refuses_one_value_or_nan():
         spread.sigma([2.0])
     with pytest.raises(ValueError):
         spread.sigma([1.0, np.nan])
+
+
+def test_a_dead_operating_point_is_refused(tmp_path):
+    frequency = np.array([2.43e9, 2.44e9, 2.45e9])
+    write_columns(tmp_path / "noise.txt", frequency, [np.full(3, 1e-9), np.full(3, 1e-8)])
+    (tmp_path / "noise_supply.txt").write_text("2e-9 1e-9 3e-5 1e-9\n")
+    assert post.main(["noise", str(tmp_path)]) == 1
+    (tmp_path / "noise_supply.txt").write_text("2.3e-3 1.7e-3 6e-4 1.3e-4\n")
+    assert post.main(["noise", str(tmp_path)]) == 0
