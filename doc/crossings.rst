@@ -74,4 +74,4 @@ The gain, NF, S11 and power are at ib = 10, K is the least over the four
 codes, and the supply current is taken 2 us after the supply reaches 1.08 V.
 ss_hot_bcs is the case of the largest load drop in the Gilbert cell, and
 its gain there is within 1 dB of the typical one. Its S11 is the worst of the
-crossings, because the bcs capacitors move the match up in frequency.
+crossings.
