@@ -28,6 +28,15 @@ rrf rf_source board_rf 50 noisy=0
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 
+* quad hold for the mixer's share of the cascade
+* ngspice has no periodic noise analysis, so the second pass holds the quad in
+* one state by tying its gates 0.3 V either side of lo_cm. The ties are open
+* (1e12 ohm, noiseless) in the first pass.
+vhold_p hold_p xdut.xcore.lo_cm dc 0.3
+vhold_n hold_n xdut.xcore.lo_cm dc -0.3
+rhold_p hold_p xdut.xcore.xgilbert.lo_gate_p 1e12 noisy=0
+rhold_n hold_n xdut.xcore.xgilbert.lo_gate_n 1e12 noisy=0
+
 .control
 set num_threads=1
 op
@@ -35,5 +44,10 @@ echo $&i(vlna) $&i(vmix) $&i(vif) $&i(vbias) > noise_supply.txt
 noise v(xdut.lna_out) vrf lin 3 2.43g 2.45g
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
+alter rhold_p = 10
+alter rhold_n = 10
+noise v(xdut.mix_p, xdut.mix_n) vrf lin 3 2.43g 2.45g
+setplot noise3
+wrdata noise_held.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -9,6 +9,7 @@ from measure import noise, settle, spectrum, twoport, wrdata
 SUPPLIES = ["i(vlna)", "i(vmix)", "i(vif)", "i(vbias)"]
 CODES = ["00", "01", "10", "11"]
 GUARANTEED_CODE = "10"
+PORT_OHMS = (50.0, 5000.0)
 
 
 def alive(path, least=1e-3):
@@ -55,14 +56,20 @@ def conv(folder):
     show("if_amplitude_mv", 1e3 * abs(if_out))
 
 
+def input_noise(path, frequency=2.44e9):
+    data = wrdata.read(path, ["inoise_spectrum", "onoise_spectrum"])
+    point = np.argmin(abs(data["scale"] - frequency))
+    if abs(data["scale"][point] - frequency) > 1e3:
+        raise ValueError(f"{path.name} has no point at {frequency:g} Hz")
+    return data["inoise_spectrum"][point]
+
+
 def noise_figure(folder):
     alive(folder / "noise_supply.txt")
-    data = wrdata.read(folder / "noise.txt", ["inoise_spectrum", "onoise_spectrum"])
-    frequency = data["scale"]
-    point = np.argmin(abs(frequency - 2.44e9))
-    if abs(frequency[point] - 2.44e9) > 1e3:
-        raise ValueError("the noise run has no point at 2.44 GHz")
-    show("lna_nf_db", noise.noise_figure_db(data["inoise_spectrum"][point]))
+    lna = noise.noise_figure_db(input_noise(folder / "noise.txt"))
+    held = noise.noise_figure_db(input_noise(folder / "noise_held.txt"))
+    show("lna_nf_db", lna)
+    show("cascade_nf_friis_db", noise.cascade_estimate_db(lna, held))
 
 
 def sparam(folder):
@@ -74,9 +81,11 @@ def sparam(folder):
         band = wrdata.read(folder / f"sparam_band_{code}.txt", names, complex_values=True)
         if wide["scale"][0] > 100e6 * 1.001 or wide["scale"][-1] < 10e9 * 0.999:
             raise ValueError(f"the wide sweep of code {code} does not span 0.1 to 10 GHz")
-        k = np.min(twoport.rollett_k(wide["s11"], wide["s12"], wide["s21"], wide["s22"]))
-        m = np.min(twoport.mu(wide["s11"], wide["s12"], wide["s21"], wide["s22"]))
-        s11 = twoport.worst_return_loss_db(band["scale"], band["s11"], 2.40e9, 2.48e9)
+        wide = twoport.network(wide["scale"], *(wide[name] for name in names), z0=PORT_OHMS)
+        band = twoport.network(band["scale"], *(band[name] for name in names), z0=PORT_OHMS)
+        k = np.min(twoport.rollett_k(wide))
+        m = np.min(twoport.mu(wide))
+        s11 = twoport.worst_return_loss_db(band, 2.40e9, 2.48e9)
         show(f"k_min_code{code}", k)
         show(f"mu_min_code{code}", m)
         show(f"s11_max_db_code{code}", s11)

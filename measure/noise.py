@@ -12,3 +12,14 @@ def noise_figure_db(added_noise, source_ohms=50.0):
         raise ValueError("input noise must be finite and not negative")
     source = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms
     return 10 * np.log10(1 + added_noise ** 2 / source)
+
+
+def cascade_estimate_db(lna_db, held_db):
+    """Friis estimate of the receiver's noise figure. The mixer's share is the
+    rise from the LNA alone to the chain with the quad held in one state,
+    scaled by (pi/2)^2 because switching keeps 2/pi of the held gain while the
+    output noise stays about the same. Image noise is not counted."""
+    lna, held = 10 ** (lna_db / 10), 10 ** (held_db / 10)
+    if held < lna:
+        raise ValueError("the held chain cannot be quieter than the lna alone")
+    return 10 * np.log10(lna + (held - lna) * (np.pi / 2) ** 2)

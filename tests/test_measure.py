@@ -117,6 +117,14 @@ def test_noise_figure_rejects_bad_noise():
         noise.noise_figure_db(np.nan)
 
 
+def test_cascade_estimate_scales_the_mixer_share():
+    lna_db, held_db = 10 * np.log10(1.5), 10 * np.log10(1.6)
+    expected = 10 * np.log10(1.5 + 0.1 * np.pi ** 2 / 4)
+    assert noise.cascade_estimate_db(lna_db, held_db) == pytest.approx(expected, abs=1e-9)
+    with pytest.raises(ValueError):
+        noise.cascade_estimate_db(held_db, lna_db)
+
+
 def test_hot_attenuator_is_referred_to_290_kelvin(tmp_path, capsys):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -124,8 +132,10 @@ def test_hot_attenuator_is_referred_to_290_kelvin(tmp_path, capsys):
     (tmp_path / "noise_supply.txt").write_text("1e-3 0 0 0\n")
     subprocess.run(["ngspice", "-b", "attenuator.sp"], cwd=tmp_path, check=True,
                    capture_output=True)
+    shutil.copy(tmp_path / "noise.txt", tmp_path / "noise_held.txt")
     assert post.main(["noise", str(tmp_path)]) == 0
-    figure = float(capsys.readouterr().out.split(" = ")[1])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figure = float(figures["lna_nf_db"])
     loss = 10 ** 0.6
     expected = 10 * np.log10(1 + (loss - 1) * 358.15 / 290)
     assert figure == pytest.approx(expected, abs=0.03)
@@ -133,20 +143,28 @@ def test_hot_attenuator_is_referred_to_290_kelvin(tmp_path, capsys):
 
 # two-ports
 
+def two_port(s11, s12, s21, s22, frequency=(1e9, 2e9, 3e9)):
+    count = len(frequency)
+    return twoport.network(np.array(frequency), *(np.full(count, value, dtype=complex)
+                                                  for value in (s11, s12, s21, s22)))
+
+
 def test_matched_attenuator_is_stable():
-    s11 = s22 = np.array([0j])
-    s12 = s21 = np.array([0.5 + 0j])
-    assert twoport.rollett_k(s11, s12, s21, s22)[0] == pytest.approx(2.125)
-    assert twoport.mu(s11, s12, s21, s22)[0] == pytest.approx(4.0)
+    attenuator = two_port(0, 0.5, 0.5, 0)
+    assert twoport.rollett_k(attenuator) == pytest.approx(2.125)
+    assert twoport.mu(attenuator) == pytest.approx(4.0)
 
 
 def test_negative_resistance_two_port_is_unstable():
-    s11 = np.array([1.2 + 0j])
-    s22 = np.array([0.3 + 0j])
-    s12 = np.array([0.1 + 0j])
-    s21 = np.array([3.0 + 0j])
-    assert twoport.rollett_k(s11, s12, s21, s22)[0] < 1
-    assert twoport.mu(s11, s12, s21, s22)[0] < 1
+    amplifier = two_port(1.2, 0.1, 3.0, 0.3)
+    assert np.all(twoport.rollett_k(amplifier) < 1)
+    assert np.all(twoport.mu(amplifier) < 1)
+
+
+def test_s_parameters_keep_their_ports():
+    amplifier = two_port(0.1, 0.02, 4.0, 0.3)
+    assert amplifier.s[0, 1, 0] == pytest.approx(4.0)
+    assert amplifier.s[0, 0, 1] == pytest.approx(0.02)
 
 
 @pytest.mark.parametrize("edge", [0, -1])
@@ -154,14 +172,17 @@ def test_reflection_at_either_band_edge(edge):
     frequency = np.linspace(2.40e9, 2.48e9, 17)
     s11 = np.full(17, 0.1 + 0j)
     s11[edge] = 0.5j
-    assert twoport.worst_return_loss_db(frequency, s11, 2.40e9, 2.48e9) == pytest.approx(-6.0206, abs=1e-3)
+    band = twoport.network(frequency, s11, np.zeros(17), np.zeros(17), np.zeros(17))
+    assert twoport.worst_return_loss_db(band, 2.40e9, 2.48e9) == pytest.approx(-6.0206, abs=1e-3)
 
 
 def test_band_needs_nine_points_and_both_edges():
+    short = two_port(0.1, 0, 0, 0, frequency=np.linspace(2.40e9, 2.48e9, 8))
     with pytest.raises(ValueError):
-        twoport.worst_return_loss_db(np.linspace(2.40e9, 2.48e9, 8), np.zeros(8), 2.40e9, 2.48e9)
+        twoport.worst_return_loss_db(short, 2.40e9, 2.48e9)
+    low = two_port(0.1, 0, 0, 0, frequency=np.linspace(2.40e9, 2.46e9, 17))
     with pytest.raises(ValueError):
-        twoport.worst_return_loss_db(np.linspace(2.40e9, 2.46e9, 17), np.zeros(17), 2.40e9, 2.48e9)
+        twoport.worst_return_loss_db(low, 2.40e9, 2.48e9)
 
 
 # settling
@@ -236,6 +257,7 @@ def test_sigma_refuses_one_value_or_nan():
 def test_a_dead_operating_point_is_refused(tmp_path):
     frequency = np.array([2.43e9, 2.44e9, 2.45e9])
     write_columns(tmp_path / "noise.txt", frequency, [np.full(3, 1e-9), np.full(3, 1e-8)])
+    write_columns(tmp_path / "noise_held.txt", frequency, [np.full(3, 1.1e-9), np.full(3, 1e-8)])
     (tmp_path / "noise_supply.txt").write_text("2e-9 1e-9 3e-5 1e-9\n")
     assert post.main(["noise", str(tmp_path)]) == 1
     (tmp_path / "noise_supply.txt").write_text("2.3e-3 1.7e-3 6e-4 1.3e-4\n")

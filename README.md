@@ -59,6 +59,12 @@ The last four rows are the project's own. mu stays just above 1 because port 2
 of the sparam bench sees Ld almost as a short at low frequency through its
 5 kohm reference, so |S22| is close to 1. K is the meaningful margin there.
 
+The noise bench also prints the receiver's noise figure as a Friis estimate,
+2.49 dB at tt (`make typ`, schematic). ngspice has no periodic noise analysis,
+so the bench holds the quad in one state by tying its gates 0.3 V either side
+of lo_cm, and the mixer's share of the held chain is scaled by (pi/2)^2.
+Image noise is not counted.
+
 The operating point of every device at tt is in `doc/operating_point.md`.
 The planted fault that removes the start-up device fails the start-up row at
 ss_cold, where the loop stays in its zero-current state.
@@ -100,7 +106,7 @@ and 10 kohm. Only conv runs the LO. The others hold the RF and LO sources at
 | bench | analysis | figures |
 |---|---|---|
 | conv | 250 ns transient, -55 dBm tone, DFT over 150 to 250 ns | gain_db, power_mw, lo_feedthrough_db |
-| noise | .noise at 2.44 GHz at lna_out, noiseless source with its 290 K noise added | lna_nf_db |
+| noise | .noise at 2.44 GHz, noiseless source with its 290 K noise added, at lna_out and then at the mix nodes with the quad held in one state | lna_nf_db, cascade_nf_friis_db |
 | sparam | .sp, 0.1 to 10 GHz at 50 points a decade and 2.40 to 2.48 GHz at 17 points, each code | s11_max_db, k_min, mu_min and each code's |
 | settle | 1 us supply ramp, then en low for 1 us | settle_us, idd_ma, en_settle_us, en_idd_ma |
 | offset | end of a 4 us supply-ramp transient | if_offset_mv, idd_ma |
@@ -143,9 +149,7 @@ drawn, and the project writes no copy of a check that its sign-off makes.
 
 The core is not drawn, so no figure comes from an extracted layout. The
 real-number model, the datasheet, the P1dB sweep, the layout fault and the
-model fault are not built. The noise bench prints no Friis cascade NF, because
-the quad cannot be held in one state from the pins. Each of these is in
-`signoff/pending`. Every bench was also run once at the crossing corners that
+model fault are not built. Each of these is in `signoff/pending`. Every bench was also run once at the crossing corners that
 the ranges allow, and no row was missed there (`doc/crossings.rst`).
 
 Design failures met so far, each with its cause and fix, are in
