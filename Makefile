@@ -29,7 +29,7 @@ typ: venv
 	@mkdir -p build
 	@printf '%s\n' conv noise sparam | xargs -P 3 -I{} sh -c 'scripts/sim {} tt $(TONES) > build/typ.{}.log 2>&1 || { cat build/typ.{}.log; exit 1; }' \
 	  && echo "tt, schematic, RF $(RF), LO $(LO), ib = 10" \
-	  && grep -h -E '^(gain_db|power_mw|lna_nf_db|s11_max_db) = ' build/typ.conv.log build/typ.noise.log build/typ.sparam.log
+	  && grep -h -E '^(gain_db|power_mw|lna_nf_db|cascade_nf_friis_db|s11_max_db) = ' build/typ.conv.log build/typ.noise.log build/typ.sparam.log
 
 corners: venv
 	@mkdir -p build

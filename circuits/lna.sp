@@ -14,7 +14,7 @@ xcex gate ls cap_cmim w=10u l=10u $ 0.15 pF, near the Cgs of xm1
 * rfmode=1 selects the kit's rf transistor model, the only one with gate
 * and substrate resistance. Their noise adds about 1 dB to the nf that the
 * default model shows. Draw both devices with the rf transistor cell.
-xm1 mid gate ls vss sg13_lv_nmos w=150u l=0.13u ng=50 rfmode=1 $ 2.5 mA at gm/Id 11, 3 um fingers so that one finger is the 1:50 replica
+xm1 mid gate ls vss sg13_lv_nmos w=150u l=0.13u ng=50 rfmode=1 $ 2.3 mA at gm/Id 11, 3 um fingers so that one finger is the 1:50 replica
 xm2 lna_out vdd_lna mid vss sg13_lv_nmos w=150u l=0.13u ng=50 rfmode=1 $ same fingers as xm1, leaves xm1 0.25 V above vdsat at 1.08 V
 xccas vdd_lna vss cap_cmim w=51.5u l=51.5u $ 4 pF, rf ground at the cascode gate and the return of ld
 

@@ -32,7 +32,7 @@ column names the test or run that now covers it.
        on ``lna`` and ``core``, the cascode gate on vdd_lna with a local MIM, and
        a tail-less Gm pair.
      - the operating point of every bench, and the operating-point table of
-       the README
+       every device at tt (``doc/operating_point.md``, linked from the README)
    * - R3
      - At 85 C ngspice makes the 50 ohm source noisy at 358 K, so a true NF of
        4.0 dB reads 3.47 dB and the row passes a failing LNA.

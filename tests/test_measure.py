@@ -262,3 +262,36 @@ def test_a_dead_operating_point_is_refused(tmp_path):
     assert post.main(["noise", str(tmp_path)]) == 1
     (tmp_path / "noise_supply.txt").write_text("2.3e-3 1.7e-3 6e-4 1.3e-4\n")
     assert post.main(["noise", str(tmp_path)]) == 0
+
+
+# s-parameter bench
+
+def write_sparam_run(folder, least_k_code, match_by_code):
+    wide = np.logspace(8, 10, 101)
+    band = np.linspace(2.40e9, 2.48e9, 17)
+    for code in post.CODES:
+        reverse = 0.05 if code == least_k_code else 0.01
+        for name, frequency, s11 in (("wide", wide, 0.1), ("band", band, match_by_code[code])):
+            columns = [np.full(len(frequency), value, dtype=complex) for value in (s11, reverse, 4.0, 0.2)]
+            write_columns(folder / f"sparam_{name}_{code}.txt", frequency, columns, complex_values=True)
+        (folder / f"sparam_supply_{code}.txt").write_text("2.3e-3 1.7e-3 6e-4 1.3e-4\n")
+
+
+@pytest.mark.parametrize("least_k_code", ["00", "11"])
+def test_sparam_takes_the_least_k_over_codes(tmp_path, capsys, least_k_code):
+    match = {"00": 0.3, "01": 0.2, "10": 0.1, "11": 0.4}
+    write_sparam_run(tmp_path, least_k_code, match)
+    assert post.main(["sparam", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    reverse = {"00": 0.01, "01": 0.01, "10": 0.01, "11": 0.01, least_k_code: 0.05}
+    expected = {code: (1 - 0.01 - 0.04 + abs(0.1 * 0.2 - reverse[code] * 4) ** 2) / (2 * reverse[code] * 4)
+                for code in post.CODES}
+    assert float(figures["k_min"]) == pytest.approx(expected[least_k_code], rel=1e-5)
+    assert float(figures["k_min"]) == pytest.approx(min(expected.values()), rel=1e-5)
+    assert float(figures["s11_max_db"]) == pytest.approx(-20.0, abs=1e-4)
+
+
+def test_sparam_refuses_a_missing_code(tmp_path):
+    write_sparam_run(tmp_path, "00", {"00": 0.3, "01": 0.2, "10": 0.1, "11": 0.4})
+    (tmp_path / "sparam_wide_11.txt").unlink()
+    assert post.main(["sparam", str(tmp_path)]) == 1

@@ -75,11 +75,16 @@ ss_cold, where the loop stays in its zero-current state.
 |---|---|---|
 | rf_in | in | RF input, matched to 50 ohm through the board's Lg |
 | lo_p, lo_n | in | differential LO, 2.43 GHz, 0.3 V peak a side through 50 ohm, AC-coupled on chip |
-| if_p, if_n | out | differential IF, each loaded by 1 pF and 10 kohm |
+| if_p, if_n | out | differential IF, each loaded by 1 pF and 10 kohm, near 0.54 V DC at tt |
 | en | in | 1 turns the front end on, 0 stops the reference and every mirror |
 | ib1, ib0 | in | LNA current at 50, 75, 100 and 125% of nominal for codes 00 to 11 |
 | vdd_lna, vdd_mix, vdd_if, vdd_bias | supply | the one 1.2 V core supply, bonded to four pins so that each block's current can be measured |
 | vss | supply | ground |
+
+With en = 0 the reference, the mirrors and the follower sinks carry no
+current. The mix nodes then rise to the supply and the followers still drive
+the 10 kohm loads, so the IF supply draws about 0.16 mA at tt (settle bench,
+`scripts/sim settle tt`, schematic).
 
 ## Blocks
 
@@ -149,8 +154,9 @@ drawn, and the project writes no copy of a check that its sign-off makes.
 
 The core is not drawn, so no figure comes from an extracted layout. The
 real-number model, the datasheet, the P1dB sweep, the layout fault and the
-model fault are not built. Each of these is in `signoff/pending`. Every bench was also run once at the crossing corners that
-the ranges allow, and no row was missed there (`doc/crossings.rst`).
+model fault are not built. Each of these is in `signoff/pending`. Every
+bench was also run once at the crossing corners that the ranges allow, and no
+row was missed there (`doc/crossings.rst`).
 
 Design failures met so far, each with its cause and fix, are in
 `doc/failures.rst`, and the design review of the plan is in
