@@ -15,6 +15,14 @@ Noise source at the wrong temperature
    The source resistor is now noiseless (``noisy=0``) and the measurement adds
    its noise at 290 K, which a test with a matched attenuator at 85 C checks.
 
+IF tone aliasing in the measurement
+   The conversion-gain measurement first resampled the IF waveform at 64
+   points a period of the tone it measured, 640 MHz for the 10 MHz IF. Any
+   residue at 650 MHz, or at another multiple of 640 MHz plus 10 MHz, would
+   then have folded into the IF bin. The waveform is now resampled at 1 ps
+   before the FFT, and a test with a 650 MHz tone beside the IF checks it. The
+   gain at tt moved by 0.001 dB.
+
 LNA
 ---
 

@@ -71,6 +71,12 @@ def test_tone_amplitude_and_phase():
     assert np.angle(shifted) == pytest.approx(0.5, abs=1e-2)
 
 
+def test_tone_ignores_what_would_alias_at_a_coarse_grid():
+    time = uneven_time(250e-9, 60000)
+    value = 0.01 * np.cos(2 * np.pi * 10e6 * time) + 0.3 * np.cos(2 * np.pi * 650e6 * time)
+    assert abs(spectrum.tone(time, value, 10e6, 150e-9, 250e-9)) == pytest.approx(0.01, rel=1e-3)
+
+
 def test_tone_needs_whole_periods_inside_the_run():
     time = np.linspace(0, 250e-9, 5001)
     with pytest.raises(ValueError):
