@@ -135,7 +135,7 @@ one bench by hand, also at the crossing corners.
 the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command on the
 machine. The Python packages come from PyPI into `.venv` (numpy, scipy,
 scikit-rf, matplotlib and pytest, pinned in `requirements.txt`). A whole CI
-run, `bash .ci/run` on a clean clone with 8 cores, took 1 min 52 s of wall
+run, `bash .ci/run` on a clean clone with 8 cores, took 1 min 28 s of wall
 time, most of it in the four conversion-gain transients, against an aim of
 30 minutes. The CI log lists the run time of every bench at every corner.
 
