@@ -7,7 +7,8 @@ differential 10 MHz IF, with a conversion gain of at least 14 dB from a single
 
 The RF pin drives an inductively degenerated cascode LNA. Its added
 gate-source MIM capacitor sets the real part of the input impedance to
-gm·Ls/(Cgs + Cex), so the 50 ohm match holds at 2.3 mA. The LNA drives one Gm
+gm·Ls/(Cgs + Cex), so the 50 ohm match holds at 2.3 mA (the operating point at tt in
+`doc/operating_point.md`). The LNA drives one Gm
 input of a double-balanced Gilbert cell whose other Gm input is AC-grounded,
 and two NMOS source followers take the IF off chip. A constant-gm reference
 with start-up sets every current. Its resistor is made of the same rppd unit
