@@ -5,15 +5,15 @@ IHP SG13G2. It takes the antenna signal at the RF pin and delivers a
 differential 10 MHz IF, with a conversion gain of at least 14 dB from a single
 1.2 V supply (1.08 to 1.32 V, -20 to 85 C).
 
-The RF pin drives an inductively degenerated cascode LNA. Its added gate-
-source MIM capacitor sets the real part of the input impedance to gm·Ls/(Cgs +
-Cex), so the 50 ohm match holds at 2.3 mA (the operating point at tt in
-`doc/operating_point.md`). The LNA drives one Gm input of a double-balanced
-Gilbert cell whose other Gm input is AC-grounded, and two NMOS source
-followers take the IF off chip. A constant-gm reference with start-up sets
-every current. Its resistor is made of the same rppd unit as the mixer loads,
-so the Gilbert cell's gm·RL holds to first order over process, supply and
-temperature.
+The RF pin drives an inductively degenerated cascode LNA. Its added
+gate-source MIM capacitor sets the real part of the input impedance to
+gm·Ls/(Cgs + Cex), so the 50 ohm match holds at 2.3 mA (the operating point at
+tt in `doc/operating_point.md`). The LNA drives one Gm input of a
+double-balanced Gilbert cell whose other Gm input is AC-grounded, and two NMOS
+source followers take the IF off chip. A constant-gm reference with start-up
+sets every current. Its resistor is made of the same rppd unit as the mixer
+loads, so the Gilbert cell's gm·RL holds to first order over process, supply
+and temperature.
 
 ```
  board                     chip (cotton_rx)
