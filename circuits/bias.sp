@@ -75,11 +75,11 @@ xhold_reference reference disable vss vss sg13_lv_nmos w=1u l=0.13u $ pulls the 
 xhold_cascode cascode disable vss vss sg13_lv_nmos w=0.5u l=0.13u $ keeps the cascode off
 
 * outputs
-xout_mix iref_mix mirror vdd_bias vdd_bias sg13_lv_pmos w=32u l=1u ng=16 $ 16 units, 40 uA
+xout_mix iref_mix mirror vdd_bias vdd_bias sg13_lv_pmos w=92u l=1u ng=46 $ 46 units, 115 uA
 xout_if iref_if mirror vdd_bias vdd_bias sg13_lv_pmos w=16u l=1u ng=8 $ 8 units, 20 uA
-xout_lna iref_lna mirror vdd_bias vdd_bias sg13_lv_pmos w=20u l=1u ng=10 $ 10 units, 25 uA always on
-xout_lna0 iref_lna lna_gate0 vdd_bias vdd_bias sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 12.5 uA for ib0
-xout_lna1 iref_lna lna_gate1 vdd_bias vdd_bias sg13_lv_pmos w=20u l=1u ng=10 $ 10 units, 25 uA for ib1
+xout_lna iref_lna mirror vdd_bias vdd_bias sg13_lv_pmos w=64u l=1u ng=32 $ 32 units, 80 uA always on
+xout_lna0 iref_lna lna_gate0 vdd_bias vdd_bias sg13_lv_pmos w=32u l=1u ng=16 $ 16 units, 40 uA for ib0
+xout_lna1 iref_lna lna_gate1 vdd_bias vdd_bias sg13_lv_pmos w=64u l=1u ng=32 $ 32 units, 80 uA for ib1
 
 * lna leg select
 * The legs switch at the gate, which costs no output headroom at 1.08 V.

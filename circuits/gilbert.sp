@@ -2,7 +2,7 @@
 .subckt gilbert lna_out lo_p lo_n vb_gm lo_cm mix_p mix_n vdd_mix vss
 
 * rf coupling and gm bias
-xcin lna_out gate_rf cap_cmim w=51.6u l=51.6u $ 4 pF, fifteen times the 0.27 pF of the gm gate
+xcin gate_rf lna_out cap_cmim w=51.6u l=51.6u $ 4 pF, fifteen times the 0.27 pF of the gm gate
 xcref gate_ref vss cap_cmim w=36.5u l=36.5u $ 2 pF, ac ground of the reference gm gate
 xrbias_rf vb_gm gate_rf vss rhigh w=0.5u l=7u $ 23 kohm, light load on the tank, 100 ns settling with xcin
 xrbias_ref vb_gm gate_ref vss rhigh w=0.5u l=7u $ 23 kohm, same as the rf side
@@ -11,18 +11,18 @@ xrbias_ref vb_gm gate_ref vss rhigh w=0.5u l=7u $ 23 kohm, same as the rf side
 * The gm devices are 23 times the bias diode, not 25. The lo lifts their mean
 * drain voltage about 40 mV above the replica, and the short channel turns
 * that into the remaining 8 % of current, so each carries 1 mA with the lo on.
-xmgm_rf gm_drain_a gate_rf vss vss sg13_lv_nmos w=184u l=0.13u ng=46 $ 1 mA at gm/Id 15.5
-xmgm_ref gm_drain_b gate_ref vss vss sg13_lv_nmos w=184u l=0.13u ng=46 $ same as xmgm_rf
+xmgm_rf gm_drain_a gate_rf vss vss sg13_lv_nmos w=184u l=0.13u ng=8 $ 1 mA at gm/Id 15.5
+xmgm_ref gm_drain_b gate_ref vss vss sg13_lv_nmos w=184u l=0.13u ng=8 $ same as xmgm_rf
 
 * switching quad
-xmq_a1 mix_p lo_gate_p gm_drain_a vss sg13_lv_nmos w=80u l=0.13u ng=40 $ sharp switching at 0.28 V of lo, 10 um2 for the offset budget
-xmq_a2 mix_n lo_gate_n gm_drain_a vss sg13_lv_nmos w=80u l=0.13u ng=40 $ same as xmq_a1
-xmq_b1 mix_n lo_gate_p gm_drain_b vss sg13_lv_nmos w=80u l=0.13u ng=40 $ same as xmq_a1
-xmq_b2 mix_p lo_gate_n gm_drain_b vss sg13_lv_nmos w=80u l=0.13u ng=40 $ same as xmq_a1
+xmq_a1 mix_p lo_gate_p gm_drain_a vss sg13_lv_nmos w=80u l=0.13u ng=8 $ sharp switching at 0.28 V of lo, 10 um2 for the offset budget
+xmq_a2 mix_n lo_gate_n gm_drain_a vss sg13_lv_nmos w=80u l=0.13u ng=8 $ same as xmq_a1
+xmq_b1 mix_n lo_gate_p gm_drain_b vss sg13_lv_nmos w=80u l=0.13u ng=8 $ same as xmq_a1
+xmq_b2 mix_p lo_gate_n gm_drain_b vss sg13_lv_nmos w=80u l=0.13u ng=8 $ same as xmq_a1
 
 * lo coupling and common mode
-xclo_p lo_p lo_gate_p cap_cmim w=36.5u l=36.5u $ 2 pF, 92 % of the lo reaches the gates
-xclo_n lo_n lo_gate_n cap_cmim w=36.5u l=36.5u $ same as xclo_p
+xclo_p lo_gate_p lo_p cap_cmim w=36.5u l=36.5u $ 2 pF, 92 % of the lo reaches the gates
+xclo_n lo_gate_n lo_n cap_cmim w=36.5u l=36.5u $ same as xclo_p
 xrlo_p lo_cm lo_gate_p vss rhigh w=0.5u l=10u $ 33 kohm
 xrlo_n lo_cm lo_gate_n vss rhigh w=0.5u l=10u $ 33 kohm
 xclo_cm lo_cm vss cap_cmim w=25.8u l=25.8u $ 1 pF keeps residual lo off the replica
