@@ -1,17 +1,23 @@
-lna noise figure at 2.44 GHz
+lna noise figure at the rf tone
+.param frf=2.44g
+.csparam frf={frf}
 .include $ROOT/circuits/frontend.sp
 .include $ROOT/benches/board.sp
 
+* The core sits at the top level, because the sign-off renames a probe into the
+* extracted core only where its path starts at the core's own instance.
 xboard board_rf rf_in rf_board
-xdut rf_in lo_p lo_n if_p if_n en ib1 ib0 vdd_lna vdd_mix vdd_if vdd_bias 0 cotton_rx
+xcore rf_in ls lna_out lo_p lo_n mix_p mix_n iref_lna iref_mix vdd_lna vdd_mix 0 core
+xperiphery rf_in ls lna_out lo_p lo_n mix_p mix_n iref_lna iref_mix if_p if_n en ib1 ib0 vdd_lna vdd_mix vdd_if vdd_bias 0 periphery
 xload_p if_p if_load
 xload_n if_n if_load
 
 * one supply, measured pin by pin
-vlna vdd vdd_lna 0
-vmix vdd vdd_mix 0
-vif vdd vdd_if 0
-vbias vdd vdd_bias 0
+vlna vdd board_lna 0
+vmix vdd board_mix 0
+vif vdd board_if 0
+vbias vdd board_bias 0
+xbonds board_lna board_mix board_if board_bias vdd_lna vdd_mix vdd_if vdd_bias supply_bonds
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
@@ -32,21 +38,26 @@ rlo_n lo_n 0 50
 * ngspice has no periodic noise analysis, so the second pass holds the quad in
 * one state by tying its gates 0.3 V either side of lo_cm. The ties are open
 * (1e12 ohm, noiseless) in the first pass.
-vhold_p hold_p xdut.xcore.lo_cm dc 0.3
-vhold_n hold_n xdut.xcore.lo_cm dc -0.3
-rhold_p hold_p xdut.xcore.xgilbert.lo_gate_p 1e12 noisy=0
-rhold_n hold_n xdut.xcore.xgilbert.lo_gate_n 1e12 noisy=0
+vhold_p hold_p xcore.lo_cm dc 0.3
+vhold_n hold_n xcore.lo_cm dc -0.3
+rhold_p hold_p xcore.xgilbert.lo_gate_p 1e12 noisy=0
+rhold_n hold_n xcore.xgilbert.lo_gate_n 1e12 noisy=0
 
 .control
 set num_threads=1
 op
 echo $&i(vlna) $&i(vmix) $&i(vif) $&i(vbias) > noise_supply.txt
-noise v(xdut.lna_out) vrf lin 3 2.43g 2.45g
+echo $&frf > noise_setup.txt
+let start = frf - 10e6
+let stop = frf + 10e6
+set fstart = $&start
+set fstop = $&stop
+noise v(lna_out) vrf lin 3 $fstart $fstop
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 alter rhold_p = 10
 alter rhold_n = 10
-noise v(xdut.mix_p, xdut.mix_n) vrf lin 3 2.43g 2.45g
+noise v(mix_p, mix_n) vrf lin 3 $fstart $fstop
 setplot noise3
 wrdata noise_held.txt inoise_spectrum onoise_spectrum
 .endc

@@ -56,19 +56,35 @@ def conv(folder):
     show("if_amplitude_mv", 1e3 * abs(if_out))
 
 
-def input_noise(path, frequency=2.44e9):
+def noise_at(path, frequency):
+    """Input-referred noise density and the gain from the source at one
+    frequency of a .noise run."""
     data = wrdata.read(path, ["inoise_spectrum", "onoise_spectrum"])
     point = np.argmin(abs(data["scale"] - frequency))
     if abs(data["scale"][point] - frequency) > 1e3:
         raise ValueError(f"{path.name} has no point at {frequency:g} Hz")
-    return data["inoise_spectrum"][point]
+    added, output = data["inoise_spectrum"][point], data["onoise_spectrum"][point]
+    if added <= 0:
+        raise ValueError(f"{path.name}: no input noise at {frequency:g} Hz")
+    return added, output / added
 
 
 def noise_figure(folder):
     alive(folder / "noise_supply.txt")
-    lna = noise.noise_figure_db(input_noise(folder / "noise.txt"))
-    held = noise.noise_figure_db(input_noise(folder / "noise_held.txt"))
+    setup = (folder / "noise_setup.txt").read_text().split()
+    if len(setup) != 1:
+        raise ValueError("noise_setup.txt must hold the rf frequency")
+    frequency = float(setup[0])
+    lna_noise, lna_gain = noise_at(folder / "noise.txt", frequency)
+    held_noise, held_gain = noise_at(folder / "noise_held.txt", frequency)
+    lna_gain_db, held_gain_db = 20 * np.log10(lna_gain), 20 * np.log10(held_gain)
+    noise.check_hold(lna_gain_db, held_gain_db)
+    lna = noise.noise_figure_db(lna_noise)
+    held = noise.noise_figure_db(held_noise)
+    show("nf_frequency_ghz", frequency / 1e9)
     show("lna_nf_db", lna)
+    show("lna_gain_db", lna_gain_db)
+    show("held_gain_db", held_gain_db)
     show("cascade_nf_friis_db", noise.cascade_estimate_db(lna, held))
 
 

@@ -23,3 +23,17 @@ def cascade_estimate_db(lna_db, held_db):
     if held < lna:
         raise ValueError("the held chain cannot be quieter than the lna alone")
     return 10 * np.log10(lna + (held - lna) * (np.pi / 2) ** 2)
+
+
+# The 1 pF IF capacitors shunt the mix nodes at the RF, so a held quad passes
+# about 5 dB less from the source than the LNA alone. A quad left balanced by a
+# hold that did not take passes almost nothing.
+HOLD_MARGIN_DB = 20.0
+
+
+def check_hold(lna_gain_db, held_gain_db):
+    """Refuses a held pass whose gain from the source falls more than the
+    margin below the LNA's, the sign of a quad that stayed balanced."""
+    if not np.isfinite(held_gain_db) or held_gain_db < lna_gain_db - HOLD_MARGIN_DB:
+        raise ValueError(f"the held chain passes {held_gain_db:.1f} dB against {lna_gain_db:.1f} dB for the "
+                         "lna alone: the quad hold did not take")

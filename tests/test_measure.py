@@ -131,6 +131,51 @@ def test_cascade_estimate_scales_the_mixer_share():
         noise.cascade_estimate_db(held_db, lna_db)
 
 
+def write_noise_run(folder, frequency, lna_gain, held_gain):
+    """Three points of each pass. The lna's input noise is that of a 3 dB
+    circuit at the middle point and twice that elsewhere."""
+    points = np.array([2.43e9, 2.44e9, 2.45e9])
+    density = np.sqrt(4 * noise.BOLTZMANN * 290 * 50)
+    lna = np.where(np.isclose(points, frequency), density, 2 * density)
+    write_columns(folder / "noise.txt", points, [lna, lna * lna_gain])
+    write_columns(folder / "noise_held.txt", points, [1.2 * lna, 1.2 * lna * held_gain])
+    (folder / "noise_setup.txt").write_text(f"{frequency:.6e}\n")
+    (folder / "noise_supply.txt").write_text("2.3e-3 1.7e-3 6e-4 1.3e-4\n")
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("frequency", [2.44e9, 2.45e9])
+def test_noise_figure_is_taken_at_the_rf_given(tmp_path, capsys, frequency):
+    write_noise_run(tmp_path, frequency, lna_gain=7.0, held_gain=4.0)
+    assert post.main(["noise", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["nf_frequency_ghz"] == pytest.approx(frequency / 1e9)
+    assert figures["lna_nf_db"] == pytest.approx(10 * np.log10(2), abs=1e-4)
+    assert figures["lna_gain_db"] == pytest.approx(20 * np.log10(7.0), abs=1e-4)
+    assert figures["held_gain_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-4)
+
+
+def test_a_hold_that_did_not_take_is_refused(tmp_path, capsys):
+    write_noise_run(tmp_path, 2.44e9, lna_gain=7.0, held_gain=7.0 * 1e-3)
+    assert post.main(["noise", str(tmp_path)]) == 1
+    with pytest.raises(ValueError, match="hold did not take"):
+        noise.check_hold(16.9, 16.9 - 21.0)
+    noise.check_hold(16.9, 16.9 - 19.0)
+    noise.check_hold(16.9, 20.0)
+
+
+def test_noise_run_without_its_frequency_fails(tmp_path):
+    write_noise_run(tmp_path, 2.44e9, lna_gain=7.0, held_gain=4.0)
+    (tmp_path / "noise_setup.txt").unlink()
+    assert post.main(["noise", str(tmp_path)]) == 1
+    (tmp_path / "noise_setup.txt").write_text("2.47e9\n")
+    assert post.main(["noise", str(tmp_path)]) == 1
+
+
 def test_hot_attenuator_is_referred_to_290_kelvin(tmp_path, capsys):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -139,6 +184,7 @@ def test_hot_attenuator_is_referred_to_290_kelvin(tmp_path, capsys):
     subprocess.run(["ngspice", "-b", "attenuator.sp"], cwd=tmp_path, check=True,
                    capture_output=True)
     shutil.copy(tmp_path / "noise.txt", tmp_path / "noise_held.txt")
+    (tmp_path / "noise_setup.txt").write_text("2.44e9\n")
     assert post.main(["noise", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     figure = float(figures["lna_nf_db"])
@@ -264,6 +310,7 @@ def test_a_dead_operating_point_is_refused(tmp_path):
     frequency = np.array([2.43e9, 2.44e9, 2.45e9])
     write_columns(tmp_path / "noise.txt", frequency, [np.full(3, 1e-9), np.full(3, 1e-8)])
     write_columns(tmp_path / "noise_held.txt", frequency, [np.full(3, 1.1e-9), np.full(3, 1e-8)])
+    (tmp_path / "noise_setup.txt").write_text("2.44e9\n")
     (tmp_path / "noise_supply.txt").write_text("2e-9 1e-9 3e-5 1e-9\n")
     assert post.main(["noise", str(tmp_path)]) == 1
     (tmp_path / "noise_supply.txt").write_text("2.3e-3 1.7e-3 6e-4 1.3e-4\n")
