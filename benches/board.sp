@@ -1,5 +1,5 @@
 * board parts around the receiver
-.param lg=9.1n
+.param lg=9.1n lbond=0
 
 * lg and the pad and esd capacitance of rf_in
 .subckt rf_board port rf_in
@@ -11,3 +11,12 @@ cpad rf_in 0 150f
 cload out 0 1p
 rload out 0 10k
 .ends if_load
+
+* Bond wires of the four supply pins, 0 H unless a run sets lbond. vss is
+* taken as downbonded to the exposed pad, with no inductance of its own.
+.subckt supply_bonds board_lna board_mix board_if board_bias vdd_lna vdd_mix vdd_if vdd_bias
+lbond_lna board_lna vdd_lna {lbond}
+lbond_mix board_mix vdd_mix {lbond}
+lbond_if board_if vdd_if {lbond}
+lbond_bias board_bias vdd_bias {lbond}
+.ends supply_bonds

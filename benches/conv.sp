@@ -11,10 +11,11 @@ xload_p if_p if_load
 xload_n if_n if_load
 
 * one supply, measured pin by pin
-vlna vdd vdd_lna 0
-vmix vdd vdd_mix 0
-vif vdd vdd_if 0
-vbias vdd vdd_bias 0
+vlna vdd board_lna 0
+vmix vdd board_mix 0
+vif vdd board_if 0
+vbias vdd board_bias 0
+xbonds board_lna board_mix board_if board_bias vdd_lna vdd_mix vdd_if vdd_bias supply_bonds
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}

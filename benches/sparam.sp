@@ -3,12 +3,9 @@ lna s-parameters at the four current codes
 .include $ROOT/benches/board.sp
 .csparam supply={vdd}
 
-* the chip from its blocks, so that port 2 can reach lna_out
+* the chip as core and periphery, so that port 2 can reach lna_out
 xcore rf_in ls lna_out lo_p lo_n mix_p mix_n iref_lna iref_mix vdd_lna vdd_mix 0 core
-xbias en ib1 ib0 iref_lna iref_mix iref_if vdd_bias 0 bias
-xifbuf mix_p mix_n if_p if_n iref_if vdd_if 0 ifbuf
-xls ls 0 ind l={lsource} q=10
-xld lna_out vdd_lna ind l={ldrain} q=10
+xperiphery rf_in ls lna_out lo_p lo_n mix_p mix_n iref_lna iref_mix if_p if_n en ib1 ib0 vdd_lna vdd_mix vdd_if vdd_bias 0 periphery
 
 * board and loads
 vport1 port1 0 dc 0 ac 1 portnum=1 z0=50
@@ -24,10 +21,12 @@ vport2 port2 0 dc 0 ac 0 portnum=2 z0=5k
 cport2 port2 lna_out 100p
 
 vsupply vdd 0 {vdd}
-vlna vdd vdd_lna 0
-vmix vdd vdd_mix 0
-vif vdd vdd_if 0
-vbias vdd vdd_bias 0
+* one supply, measured pin by pin
+vlna vdd board_lna 0
+vmix vdd board_mix 0
+vif vdd board_if 0
+vbias vdd board_bias 0
+xbonds board_lna board_mix board_if board_bias vdd_lna vdd_mix vdd_if vdd_bias supply_bonds
 ven en 0 {vdd}
 vib1 ib1 0 0
 vib0 ib0 0 0
