@@ -8,7 +8,7 @@ JOBS ?= 4
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: typ corners mc test measure-tests signoff venv clean op-table
+.PHONY: typ corners mc test measure-tests latchup signoff venv clean op-table layout drc lvs pex picture
 
 venv: .venv/done
 
@@ -29,7 +29,7 @@ typ: venv
 	@mkdir -p build
 	@printf '%s\n' conv noise sparam | xargs -P 3 -I{} sh -c 'scripts/sim {} tt $(TONES) > build/typ.{}.log 2>&1 || { cat build/typ.{}.log; exit 1; }' \
 	  && echo "tt, schematic, RF $(RF), LO $(LO), ib = 10" \
-	  && grep -h -E '^(gain_db|power_mw|lna_nf_db|cascade_nf_friis_db|s11_max_db) = ' build/typ.conv.log build/typ.noise.log build/typ.sparam.log
+	  && grep -h -E '^(gain_db|power_mw|nf_frequency_ghz|lna_nf_db|cascade_nf_friis_db|s11_max_db) = ' build/typ.conv.log build/typ.noise.log build/typ.sparam.log
 
 corners: venv
 	@mkdir -p build
@@ -47,12 +47,32 @@ mc: venv
 measure-tests: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+# drawn core
+layout: venv
+	python3 layout/core.py
+
+latchup: layout
+	python3 layout/latchup.py build/layout/core.gds core
+
+drc: layout latchup
+	signoff run signoff/core.toml --only drc
+
+lvs: layout
+	signoff run signoff/core.toml --only lvs
+
+pex: layout
+	signoff run signoff/core.toml --only pex
+	signoff extract signoff/core.toml core
+
+picture: layout
+	python3 layout/picture.py build/layout/core.gds doc/layout.png
+
+signoff: venv layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; done
 
-test: measure-tests signoff
+test: measure-tests latchup signoff
 
 clean:
 	rm -rf build

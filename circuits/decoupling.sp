@@ -1,15 +1,11 @@
-* damped supply decoupling, outside the drawn core
+* supply decoupling, outside the drawn core
 .subckt decoupling supply vss
 
-* Without the series resistors, 1 nH of bond wire and the 4 pF at the cascode
-* gate resonate at 2.5 GHz, in band. Each 5 pF branch carries 28 ohm, so that
-* the four together damp the supply near sqrt(L/C) with 20 pF.
-xcap1 supply damp1 cap_cmim w=57.7u l=57.7u $ 5 pF, under the 5625 um2 limit of one MIM
-xcap2 supply damp2 cap_cmim w=57.7u l=57.7u $ 5 pF
-xcap3 supply damp3 cap_cmim w=57.7u l=57.7u $ 5 pF
-xcap4 supply damp4 cap_cmim w=57.7u l=57.7u $ 5 pF
-xdamp1 damp1 vss vss rppd w=7u l=0.5u $ 28 ohm with its heads
-xdamp2 damp2 vss vss rppd w=7u l=0.5u $ 28 ohm
-xdamp3 damp3 vss vss rppd w=7u l=0.5u $ 28 ohm
-xdamp4 damp4 vss vss rppd w=7u l=0.5u $ 28 ohm
+* The bypass keeps the supply node under 2 ohm at 2.44 GHz behind 1 nH of
+* bond wire, since the lna tank's circulating current returns through it. The
+* damped half takes the Q out of the resonance of the bond wire with the
+* bypass near 0.6 GHz. A 4 pF MIM alone rang at 2.5 GHz, in band.
+xbypass vss supply vss vss sg13_lv_nmos w=1350u l=2u ng=270 $ 34 pF of inverted thin oxide, 2700 um2
+xdamped damp supply damp vss sg13_lv_nmos w=1350u l=2u ng=270 $ 34 pF
+xdamp damp vss vss rppd w=40u l=0.5u $ 5 ohm, near sqrt(1 nH / 34 pF)
 .ends decoupling

@@ -93,13 +93,77 @@ column names the test or run that now covers it.
      - A locked limits file for the analog configuration of the core was
        thought to be needed.
      - none
-     - Not taken. The lock check compares the locked files and only notes a
-       configuration with no locked limits of its own name.
+     - Not taken at first, because the lock check only notes a configuration
+       with no locked limits of its own name. A locked ``core.limits.toml``
+       came with the drawn core, and ``signoff/core.toml`` includes it.
      - the lock check of ``signoff run``
    * - N2
      - The own script for LU.b and the wide-metal spacing rules is dropped.
      - none
-     - Not taken. These rules are in the kit's KLayout deck, which the drc
-       check of the sign-off runs, and the project writes no copy of a check
-       that its sign-off makes.
-     - the drc check, once the core is drawn
+     - Taken in part after D4. LU.b is measured by ``layout/latchup.py``. The
+       wide-metal rules stay with the kit's KLayout deck, which states them as
+       the specification does, and the drc check of the sign-off runs it.
+     - the drc check, and ``layout/latchup.py`` in ``make drc`` and in CI
+
+The sections of the plan on the drawn core, the real-number model and the CPU
+budget were reviewed once more after the first cut landed, in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - Once the core has its layout key, every bench simulates the netlist
+       extracted from the GDS, so a circuit fault written as a patch to
+       ``lna.sp``, ``gilbert.sp`` or ``mirrors.sp`` moves no figure.
+     - serious
+     - A fault inside the core is a patch to the layout script with
+       ``build = "make layout"``. The circuit fault that moves the model goes
+       in a block that stays schematic.
+     - the layout fault of ``signoff/core.toml``, caught by lvs
+   * - D2
+     - Magic extracts one device a gate finger. At the first cut's finger
+       counts the chip has about 410 MOS instances, and the conversion-gain
+       transient grows from under 1 min to an estimated 5 to 12 min a corner.
+     - serious
+     - Fingers of 10 um in the LNA and the quad and of 23 um in the Gm pair,
+       which leaves the core with about 100 MOS instances. The LNA mirror
+       becomes 1:15 and the Gm mirror 1:8, and the bias block supplies the
+       larger reference currents.
+     - the bench run times in the CI log, stated in the README
+   * - D3
+     - The noise bench tied its quad hold to ``xdut.xcore.xgilbert.lo_gate_p``,
+       a path through the chip's subcircuit that the sign-off does not rename
+       into the extracted core, so the hold floats without an error.
+     - serious
+     - The noise bench places the core at its top level and prints the held
+       gain. On the extracted core the held chain's gain at the RF is 4 to
+       6 dB below the LNA's, because the 1 pF IF capacitors shunt the mix
+       nodes there, and a quad that stays balanced passes 73 dB less at tt.
+       The measurement therefore refuses a held gain more than 20 dB below
+       the LNA's, where a gain above the LNA's would refuse every working
+       hold.
+     - ``test_a_hold_that_did_not_take_is_refused``, and the noise bench on
+       the extracted core
+   * - D4
+     - The kit's LU.b reports an N+ area only when no part of it comes within
+       20 um of a tie, so a 48 um row tied at one end passes.
+     - serious
+     - Ties along every long row, and ``layout/latchup.py``, which measures
+       the rule on every part of every N+ area.
+     - ``tests/test_latchup.py`` with the cases of
+       ``tests/cases/latchup_rows.py``, and ``make drc`` on the core in CI
+   * - D5
+     - The estimated wire loads of the routes outside the core lived only in
+       ``core.sp`` and vanish with it, and the bias block and IF followers had
+       none.
+     - serious
+     - Estimates for the chip-level routes in ``frontend.sp``, and in
+       ``bias.sp`` and ``ifbuf.sp`` until they are drawn, each with the length
+       it assumes.
+     - the netlists of every bench

@@ -7,6 +7,21 @@ fix that was made.
 Benches
 -------
 
+Noise sweep lost after the first analysis
+   The noise bench first kept its sweep limits as vectors made with ``let``
+   after the operating point. The first ``noise`` analysis makes its own plot
+   current, so the second pass found no such vector and ngspice stopped. The
+   limits are now held as ``set`` variables, which do not belong to a plot.
+
+Quad hold that cannot take in the extracted core
+   The quad hold of the noise bench first reached its nets through the chip's
+   subcircuit, which the sign-off does not rename into the extracted core. A
+   run of the bench on the extracted netlist by ``scripts/sim --extracted``,
+   before it renamed probes, showed what such a hold does: the held chain
+   passed 73 dB less than the LNA alone, and the measurement refused it.
+   The bench now places the core at its top level, and the script renames a
+   probe the way the sign-off does.
+
 Noise source at the wrong temperature
    The noise bench first held its 50 ohm source at 290 K with an instance
    parameter ``temp=16.85``. A source resistor alone then read a noise figure
@@ -48,6 +63,17 @@ Mixer input lossier than its stand-in
    It moved the load resonance to 2.34 GHz and cost 1.7 dB. The tuning MIM
    went from 0.8 to 0.7 pF and the load rppd from 1.65 to 2.6 kohm.
 
+Supply decoupling too lossy for the tank
+   The first chip-level decoupling was four 5 pF MIMs, each in series with
+   28 ohm. It damped the resonance of 1 nH of bond wire with the 4 pF at the
+   cascode gate, but left the supply node near 8 ohm at 2.44 GHz. The LNA
+   tank's circulating current returns through that node, so the LNA lost
+   4.6 dB and the conversion gain at tt fell from 20.4 to 16.1 dB with 1 nH
+   on each supply pin. Without any decoupling it fell to 6.6 dB and K to 1.3.
+   The decoupling is now 34 pF of MOS capacitance straight across the supply
+   and 34 pF more behind 5 ohm, which keeps the node under 2 ohm in band and
+   the LNA's gain within 0.1 dB of its value on an ideal supply.
+
 Gilbert cell and IF followers
 -----------------------------
 
@@ -78,6 +104,15 @@ LO common mode from a resistor level
 Mismatch draws that did not repeat
    ``set rndseed`` in the control section did not make mismatch samples
    repeatable. Every mismatch run uses ``.option seed`` in the deck.
+
+Replica fingers narrower than the devices they copy
+   When the drawn core's finger counts were first cut (the Gm pair from 46 to
+   8 fingers), each replica kept its old finger width. A netlist with every
+   finger split out, as the extraction writes it, then drew 8.2 mW against
+   6.0 mW, because the narrow-width effect of a 4 um replica finger differs
+   from that of a 23 um Gm finger. Each replica is now one finger of exactly
+   the width of the device it copies (xmlna 10 um, xmgd 23 um, xmqd 10 um),
+   and the bias block supplies the larger currents.
 
 Bias
 ----

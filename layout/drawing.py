@@ -88,20 +88,20 @@ def pin(cell, net, layer_name, x1, y1, x2, y2):
 
 
 def pins(cell):
-    """{net: (metal, box in um)} from the labelled rectangles of a block."""
+    """{net: [(metal, box in um), ...]}, for each port label the smallest drawn
+    shape of its metal under it."""
     layout = cell.layout()
     found = {}
     for name in METALS:
         number, _ = LAYERS[name]
-        texts = cell.shapes(layout.layer(number, LABEL_DATATYPE))
         drawn = cell.shapes(layer(layout, name))
-        for text in texts.each():
+        for text in cell.shapes(layout.layer(number, LABEL_DATATYPE)).each():
             if not text.is_text():
                 continue
             point = text.dtext.trans.disp
-            for shape in drawn.each_overlapping(pya.DBox(point, point)):
-                found[text.dtext.string] = (name, shape.dbbox())
-                break
+            under = [shape.dbbox() for shape in drawn.each_overlapping(pya.DBox(point, point))]
+            if under:
+                found.setdefault(text.dtext.string, []).append((name, min(under, key=lambda box: box.area())))
     return found
 
 

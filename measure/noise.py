@@ -26,8 +26,8 @@ def cascade_estimate_db(lna_db, held_db):
 
 
 # The 1 pF IF capacitors shunt the mix nodes at the RF, so a held quad passes
-# about 5 dB less from the source than the LNA alone. A quad left balanced by a
-# hold that did not take passes almost nothing.
+# 4 to 6 dB less from the source than the LNA alone. A quad left balanced by a
+# hold that did not take passes some 70 dB less.
 HOLD_MARGIN_DB = 20.0
 
 

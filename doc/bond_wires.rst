@@ -1,0 +1,52 @@
+Supply bond wires
+=================
+
+The benches of the sign-off feed the four supply pins straight from the
+board. In a package each pin has a bond wire, and the LNA tank's circulating
+current returns to ground through the vdd_lna pin. The chip therefore
+decouples vdd_lna and vdd_mix outside the drawn core, each with 34 pF of MOS
+capacitance straight across the supply and 34 pF more behind 5 ohm
+(``circuits/decoupling.sp``).
+
+The table below was made at tt with 1 nH on each of the four supply pins and
+none on vss, which is taken as downbonded to the exposed pad. Each run is
+``signoff sim signoff/frontend.toml BENCH --corner tt --at lbond=1e-9`` on
+the extracted core, outside CI, with ``lbond`` the inductance of
+``supply_bonds`` in ``benches/board.sp``. K is the least over the four
+current codes, and gain and S11 are at ib = 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling
+     - Bond wires
+     - K
+     - S11 (dB)
+     - Conversion gain (dB)
+   * - MOS, as drawn in the schematic
+     - none
+     - 5.73
+     - -22.66
+     - 20.43
+   * - MOS, as drawn in the schematic
+     - 1 nH
+     - 4.83
+     - -19.95
+     - 20.28
+   * - four 5 pF MIMs behind 28 ohm each, the first design
+     - 1 nH
+     - 5.75
+     - -18.36
+     - 16.07
+   * - none
+     - 1 nH
+     - 1.33
+     - -15.60
+     - 6.61
+
+The last two rows were run on copies of the project with
+``circuits/decoupling.sp`` replaced or its two instances removed. Without
+decoupling the bond wire resonates with the 4 pF MIM at the cascode gate
+near 2.5 GHz, in band. The damped MIMs remove that resonance but leave about
+8 ohm on the supply node at 2.44 GHz, which costs the LNA 4.6 dB
+(``doc/failures.rst``).
