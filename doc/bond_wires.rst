@@ -8,12 +8,13 @@ decouples vdd_lna and vdd_mix outside the drawn core, each with 34 pF of MOS
 capacitance straight across the supply and 34 pF more behind 5 ohm
 (``circuits/decoupling.sp``).
 
-The table below was made at tt with 1 nH on each of the four supply pins and
-none on vss, which is taken as downbonded to the exposed pad. Each run is
-``signoff sim signoff/frontend.toml BENCH --corner tt --at lbond=1e-9`` on
-the extracted core, outside CI, with ``lbond`` the inductance of
-``supply_bonds`` in ``benches/board.sp``. K is the least over the four
-current codes, and gain and S11 are at ib = 10.
+The table below was made at tt on the extracted core, with 1 nH on each of
+the four supply pins and none on vss, which is taken as downbonded to the
+exposed pad. Each run with bond wires is ``signoff sim
+signoff/frontend.toml BENCH --corner tt --at lbond=1e-9``, outside CI, with
+``lbond`` the inductance of ``supply_bonds`` in ``benches/board.sp``. The
+first row is the sign-off run of CI, with no bond wire. K is the least over
+the four current codes, and gain and S11 are at ib = 10.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ and temperature.
 
 ```
  board                     chip (cotton_rx)
- 50 ohm -- Lg 9.1 nH --- rf_in --+-- core -------------------------------------------+
+ 50 ohm -- Lg 9.1 nH --- rf_in --+-- core (drawn) ----------------------------------+
            (Q 30)       150 fF   |  lna: Cblk, M1/M2 cascode, Cex -- lna_out          |
                                  |            |              |                        |
                         Ls 2.15 nH (Q 10)    Ld 3.9 nH     gilbert: Gm pair, quad,   |-- mix_p/n -- ifbuf -- if_p/n
@@ -26,49 +26,117 @@ and temperature.
                                  |                          lo_cm replica             |
                                  +----------------------------------------------------+
                   bias (beta multiplier, start-up, en, ib[1:0]) -> iref_lna, iref_mix, iref_if
+                  decoupling on vdd_lna and vdd_mix
 ```
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads in the
-core, and was made by `signoff run signoff/frontend.toml` at the four corners
-of the specification (tt at 1.2 V and 27 C, ss at 1.08 V with wcs passives at
-85 C and -20 C, ff at 1.32 V and -20 C with bcs passives). The core is not
-drawn yet, so the rows that the specification sets on the extracted core are
-judged on the schematic. Gain, NF, S11 and power are at ib = 10.
+Every figure below was made by one `bash .ci/run` on a clean clone, which
+runs `signoff run` on `signoff/core.toml` and `signoff/frontend.toml`. The
+core (LNA devices, Gilbert cell and bias mirrors) is simulated as the netlist
+that the sign-off extracts from `build/layout/core.gds`, capacitance only.
+The bias block, the IF followers, the decoupling and the inductors are
+schematic, with estimated wire loads. The corners are tt at 1.2 V and 27 C,
+ss at 1.08 V with wcs passives at 85 C and -20 C, and ff at 1.32 V and -20 C
+with bcs passives. Gain, NF, S11 and power are at ib = 10.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| conversion gain at tt | at least 14 dB | 20.25 dB | tt | schematic, conv bench |
-| conversion gain | at least 14 dB | 17.34 dB | ss_cold | schematic, conv bench |
-| LNA NF at 2.44 GHz | at most 4.0 dB | 2.58 dB | ss_hot | schematic, noise bench |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -17.15 dB | ff_cold | schematic, sparam bench |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 5.98 | ss_hot | schematic, sparam bench |
-| bias settling after the ramp | at most 2 us | 0.78 us | ss_cold | schematic, settle bench |
-| supply current 2 us after the ramp | at least 1 mA | 2.90 mA | ss_cold | schematic, settle bench |
-| IF offset sigma, 40 samples at 1.08 V | at most 15 mV | 6.30 mV | tt | schematic, offset bench |
-| supply power | at most 9 mW | 5.99 mW | tt | schematic, conv bench |
+| conversion gain at tt | at least 14 dB | 20.43 dB | tt | extracted core, conv bench |
+| conversion gain | at least 14 dB | 17.07 dB | ss_cold | extracted core, conv bench |
+| LNA NF at 2.44 GHz | at most 4.0 dB | 1.58 dB | ss_hot | extracted core, noise bench |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -17.47 dB | ss_cold | extracted core, sparam bench |
+| S11 of the core configuration | at most -7 dB | -17.47 dB | ss_cold | extracted core, sparam bench of `signoff/core.toml` |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 5.18 | ss_cold | extracted core, sparam bench |
+| bias settling after the ramp | at most 2 us | 0.86 us | ss_cold | extracted core, settle bench |
+| supply current 2 us after the ramp | at least 1 mA | 3.07 mA | ss_cold | extracted core, settle bench |
+| IF offset sigma, 40 samples at 1.08 V | at most 15 mV | 3.97 mV | tt | extracted core, offset bench |
+| supply power | at most 9 mW | 6.28 mW | tt | extracted core, conv bench |
 | model gain agreement | at most 1 dB | not measured | | the model is not built |
 | input P1dB (stretch) | at least -28 dBm | not measured | | the model is not built |
-| LNA NF at tt (stretch) | at most 3.0 dB | 2.24 dB | tt | schematic, noise bench |
-| bias settling after en rises | at most 2 us | 0.93 us | ss_cold | schematic, settle bench |
-| supply current 2 us after en rises | at least 1 mA | 2.90 mA | ss_cold | schematic, settle bench |
-| Edwards-Sinsky mu, 0.1 to 10 GHz, all codes | above 1 | 1.0004 | ss_hot | schematic, sparam bench |
-| supply current of every offset sample | at least 1 mA | 3.96 mA | tt, sample 16 | schematic, offset bench |
+| LNA NF at tt (stretch) | at most 3.0 dB | 1.32 dB | tt | extracted core, noise bench |
+| bias settling after en rises | at most 2 us | 1.12 us | ss_cold | extracted core, settle bench |
+| supply current 2 us after en rises | at least 1 mA | 3.07 mA | ss_cold | extracted core, settle bench |
+| Edwards-Sinsky mu, 0.1 to 10 GHz, all codes | above 1 | 1.0002 | ss_cold | extracted core, sparam bench |
+| supply current of every offset sample | at least 1 mA | 4.26 mA | tt, sample 23 | extracted core, offset bench |
 
 The last four rows are the project's own. mu stays just above 1 because port 2
 of the sparam bench sees Ld almost as a short at low frequency through its
 5 kohm reference, so |S22| is close to 1. K is the meaningful margin there.
+The specification sets K on the schematic. It is judged here on the extracted
+core, the harder case, and `make corners` prints the schematic figure.
+The sign-off's note on the stretch NF row calls it met on the schematic,
+although the same run lists only the bias block and the IF followers as
+simulated without a layout.
 
 The noise bench also prints the receiver's noise figure as a Friis estimate,
-2.49 dB at tt (`make typ`, schematic). ngspice has no periodic noise analysis,
+1.57 dB at tt on the extracted core. ngspice has no periodic noise analysis,
 so the bench holds the quad in one state by tying its gates 0.3 V either side
 of lo_cm, and the mixer's share of the held chain is scaled by (pi/2)^2.
-Image noise is not counted.
+Image noise is not counted. The held chain passes 3.8 dB less than the LNA
+alone at tt, because the 1 pF IF capacitors shunt the mix nodes at the RF,
+and the measurement refuses a hold that passes more than 20 dB less.
 
-The operating point of every device at tt is in `doc/operating_point.md`.
+Against the schematic of the same circuits (21.42 dB at tt, `scripts/sim
+conv tt`), the extracted core loses 1.0 dB of conversion gain, and its LNA NF
+is lower (1.32 against 1.95 dB at tt), because the sign-off simulates the rf
+transistor finger by finger with less gate resistance. The margins aimed at for the extracted core (a worst gain of
+at least 16.5 dB, a worst NF of at most 3.0 dB and a worst S11 of at most
+-12 dB) held without retuning.
+
 The planted fault that removes the start-up device fails the start-up row at
-ss_cold, where the loop stays in its zero-current state.
+ss_cold (0.13 mA), where the loop stays in its zero-current state. The
+planted layout fault, a via stack left out of the ls path, fails lvs.
+Every bench but the offset run was also run once at the crossing corners
+that the ranges allow, on the extracted core, and no row was missed there (`doc/crossings.rst`).
+With 1 nH of bond wire on each supply pin the conversion gain at tt is
+20.28 dB, S11 -19.95 dB and K 4.83 (`doc/bond_wires.rst`).
+
+## Layout
+
+![core layout](doc/layout.png)
+
+`layout/core.py` draws the core on the kit's PCells and writes
+`build/layout/core.gds`, which is never committed. It places three block
+cells, each drawn by its own script, and wires them with named paths. The
+core is 281.5 by 126.8 um, and the lvs check gives its area as 35,694 um2.
+
+| block | script | arrangement |
+|---|---|---|
+| lna | `layout/lna.py` | M1 and M2 as two rf transistor cells of 15 fingers of 10 um, M2 stacked on M1, each in its own guard ring; MIMs beside them; rf_in, ls, the gate and lna_out on Metal3 and above |
+| gilbert | `layout/gilbert.py` | Gm pair in one row, dummy A B B A A B B A dummy in two-finger pieces; quad as a cross-coupled common centroid, each device in two halves on a diagonal, LO gate lines of equal length (115.1 um); loads in one row with p and n units interleaved and a shorted dummy at each end; a vss wall between the RF input cap and the lo_p cap |
+| mirrors | `layout/mirrors.py` | under the other two; xmlna, one rf transistor finger of 10 um, 5.8 um below M1 in the same orientation; xmgd right under the Gm row and xmqd right under the quad, with their finger widths |
+
+The core's vss runs on Metal4 in the gap between the mirrors and the blocks
+above, and vdd_mix reaches the mirrors on TopMetal2 round the right side of
+the Gilbert cell. Every port is labelled in the top cell, and so are the
+inner nets that the noise bench probes (lo_cm and the two quad gate lines).
+Each cap_cmim has its first schematic node on the TopMetal1 plate, and the
+Metal5 bottom plate on the lower-impedance node.
+
+The LO and mix lines are not exact mirror images. The LO gate lines run as an
+equal-length pair from the quad to their caps, and the vss wall beside the
+lo_p cap gives lo_gate_p 16.8 fF to vss against 14.7 fF for lo_gate_n (the
+Gilbert cell's own extraction). The two load strings reach mix_p and mix_n
+on Metal2 and Metal3 lanes. The LO feedthrough at tt is -59.5 dB.
+
+Magic extracts one device a gate finger, so the finger counts were chosen
+with simulation time in mind: the extracted core holds 99 MOS devices, and
+the replicas became 1:15 for the LNA and 1:8 for the Gm pair, with the bias
+block supplying the larger reference currents. The first extracted
+conversion-gain run, timed at tt before the rest of the work, took 4 min 35 s
+on one thread, against 51 s on the schematic. In the CI run each corner took
+193 to 207 s.
+
+The specification's LU.b (every part of every N+ area outside NWell within
+20 um of a substrate tie) is measured by `layout/latchup.py`, because the
+kit's form of the rule, which the drc check runs, reports an area only when no
+part of it comes near a tie. It prints 12.31 um for the core, and its cases
+in `tests/cases/latchup_rows.py` are a 48 um row tied along its length and
+the same row tied at one end, which fails. The wide-metal spacing rules
+(M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are implemented in the kit's KLayout deck
+as the specification states them, and the drc check of the sign-off runs
+them, so the project writes no copy of them.
 
 ## Ports
 
@@ -84,8 +152,8 @@ ss_cold, where the loop stays in its zero-current state.
 
 With en = 0 the reference, the mirrors and the follower sinks carry no
 current. The mix nodes then rise to the supply and the followers still drive
-the 10 kohm loads, so the IF supply draws about 0.16 mA at tt (settle bench,
-`scripts/sim settle tt`, schematic).
+the 10 kohm loads, so the chip draws about 0.14 mA at ss_cold (the settle
+bench's off_idd_ua, extracted core).
 
 ## Blocks
 
@@ -95,24 +163,26 @@ One block a file in `circuits/`, each device with the reason for its size.
 |---|---|---|
 | lna.sp | lna | DC block, M1 and cascode M2 (rf transistor model), Cex, gate bias through 26 kohm rhigh, tuning MIM and rppd across the load |
 | gilbert.sp | gilbert | 4 pF coupling, tail-less Gm pair at 1 mA a side, quad, 306 ohm rppd loads, LO coupling and common mode |
-| mirrors.sp | mirrors | 1:50 LNA diode, cascoded Gm diode, the lo_cm replica |
-| core.sp | core | the three above and their estimated wire loads, the drawn core |
-| bias.sp | bias | beta multiplier with 34 rppd units, start-up, power-down, the four LNA codes |
-| ifbuf.sp | ifbuf | two source followers and their mirrored sinks |
+| mirrors.sp | mirrors | 1:15 LNA diode, cascoded 1:8 Gm diode, the lo_cm replica |
+| core.sp | core | the three above, the drawn core |
+| bias.sp | bias | beta multiplier with 34 rppd units, start-up, power-down, the four LNA codes, estimated wire loads |
+| ifbuf.sp | ifbuf | two source followers and their mirrored sinks, estimated wire loads |
+| decoupling.sp | decoupling | 34 pF of MOS capacitance across a supply and 34 pF behind 5 ohm |
 | inductors.sp | ind | lumped inductor with the series resistance for its Q at 2.44 GHz |
-| frontend.sp | cotton_rx | the chip: core, bias, ifbuf, Ls and Ld |
+| frontend.sp | cotton_rx, periphery | the chip: the core, and around it the bias block, the followers, Ls, Ld, the decoupling and the wire loads of the routes outside the core, each with the length it assumes |
 
 ## Benches
 
 Plain ngspice decks in `benches/`. Every bench drives the RF pin from 50 ohm
 through Lg (Q = 30) with 150 fF on rf_in, and loads each IF output with 1 pF
 and 10 kohm. Only conv runs the LO. The others hold the RF and LO sources at
-0 V behind 50 ohm. The measurements are Python in `measure/`.
+0 V behind 50 ohm. The supply pins are fed through bond wires of `lbond`,
+0 H unless a run sets it. The measurements are Python in `measure/`.
 
 | bench | analysis | figures |
 |---|---|---|
 | conv | 250 ns transient, -55 dBm tone, DFT over 150 to 250 ns | gain_db, power_mw, lo_feedthrough_db |
-| noise | .noise at 2.44 GHz, noiseless source with its 290 K noise added, at lna_out and then at the mix nodes with the quad held in one state | lna_nf_db, cascade_nf_friis_db |
+| noise | .noise at the RF (2.44 GHz unless `frf` is set), noiseless source with its 290 K noise added, at lna_out and then at the mix nodes with the quad held in one state; core and periphery at the top level, so that the hold reaches the extracted core | lna_nf_db, lna_gain_db, held_gain_db, cascade_nf_friis_db |
 | sparam | .sp, 0.1 to 10 GHz at 50 points a decade and 2.40 to 2.48 GHz at 17 points, each code | s11_max_db, k_min, mu_min and each code's |
 | settle | 1 us supply ramp, then en low for 1 us | settle_us, idd_ma, en_settle_us, en_idd_ma |
 | offset | end of a 4 us supply-ramp transient | if_offset_mv, idd_ma |
@@ -121,46 +191,49 @@ and 10 kohm. Only conv runs the LO. The others hold the RF and LO sources at
 
 | command | what it does |
 |---|---|
-| `make typ RF=2.44G LO=2.43G` | conversion gain, LNA NF, S11 and supply power at tt |
+| `make typ RF=2.44G LO=2.43G` | conversion gain, LNA NF at the RF, S11 and supply power at tt, schematic |
 | `make corners` | every bench at the four corners, schematic |
-| `make mc VDD=1.08` | the offset bench over 40 fixed-seed mismatch samples at tt |
+| `make mc VDD=1.08` | the offset bench over 40 fixed-seed mismatch samples at tt, schematic |
+| `make layout drc lvs pex` | draws the core, then runs the sign-off's drc (and `layout/latchup.py`), lvs and pex checks, and writes `build/extracted/core.spice` |
+| `make picture` | writes `doc/layout.png` |
 | `make op-table` | writes `doc/operating_point.md` |
-| `make test` | the measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the measurement tests, the layout, LU.b, then `signoff run` on each configuration in `signoff/` |
 
 `make typ` refuses, in one line and before any run, an RF at or below the LO,
 an RF, LO or IF that is not a whole number of the 10 MHz bins of the 100 ns
 window, and a frequency that does not parse. `scripts/sim BENCH CORNER` runs
-one bench by hand, also at the crossing corners.
+one bench by hand on the schematic, also at the crossing corners, and
+`scripts/sim --extracted BENCH CORNER` on the netlist that `make pex` wrote.
 
 `make test` is the test command, and `.ci/run` calls it. It needs ngspice,
-the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command on the
-machine. The Python packages come from PyPI into `.venv` (numpy, scipy,
-scikit-rf, matplotlib and pytest, pinned in `requirements.txt`). A whole CI
-run, `bash .ci/run` on a clean clone with 8 cores, took 1 min 28 s of wall
-time, most of it in the four conversion-gain transients, against an aim of
-30 minutes. The CI log lists the run time of every bench at every corner.
+KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
+`signoff` command on the machine. The Python packages come from PyPI into
+`.venv` (numpy, scipy, scikit-rf, matplotlib, pytest, and klayout with
+psutil for the layout scripts, pinned in `requirements.txt`). A whole CI run,
+`bash .ci/run` on a clean clone with 8 cores and an empty HOME, took 4 min
+46 s of wall time, against an aim of 30 minutes. The CI log lists the run
+time of every bench at every corner.
 
 ## Sign-off
 
 `signoff` is a tool the project needs. It runs the benches at every corner and
 the mismatch samples, holds each figure to the limits, and plants the faults
-listed in `signoff/frontend.toml`. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. Rows not met yet and parts of the specification
-not built yet stand in `signoff/pending` with their reasons, and `.ci/run`
-prints that list. While they stand, the verdict is SIGNOFF OPEN at best.
-
-The specification also asks for a script of the project's own that measures
-LU.b and the wide-metal spacing rules. It is not written. Those rules are in
-the kit's KLayout deck, which the drc check of `signoff` runs once the core is
-drawn, and the project writes no copy of a check that its sign-off makes.
+listed in the configurations. Its last line is the verdict, and only SIGNOFF
+PASS is signed off. `signoff/core.toml` (kind analog) checks the drawn core
+with drc, lvs and pex, holds S11 on it, and plants the layout fault.
+`signoff/frontend.toml` (kind models) simulates every locked row with the
+extracted core. Rows not met yet and parts of the specification not built
+yet stand in `signoff/pending` with their reasons, and `.ci/run` prints that
+list. While they stand, the verdict of `signoff/frontend.toml` is SIGNOFF
+OPEN at best. The CI run above gave SIGNOFF PASS for the core and SIGNOFF
+OPEN for the front end, open only on the model row.
 
 ## What is not done yet
 
-The core is not drawn, so no figure comes from an extracted layout. The
-real-number model, the datasheet, the P1dB sweep, the layout fault and the
-model fault are not built. Each of these is in `signoff/pending`. Every
-bench was also run once at the crossing corners that the ranges allow, and no
-row was missed there (`doc/crossings.rst`).
+The real-number model, the datasheet, the P1dB sweep and the model fault are
+not built, and each is in `signoff/pending`. The bias block and the IF
+followers are not drawn, so their figures are schematic with estimated wire
+loads.
 
 Design failures met so far, each with its cause and fix, are in
 `doc/failures.rst`, and the design review of the plan is in
