@@ -89,7 +89,7 @@ def draw(layout):
     rect(core, "vss", "Metal4", lna_vss.left, bus[0], gilbert_vss.left + 22.0, bus[1])
     for left, right in ((lna_vss.left + 0.3, lna_vss.right - 0.7), (gilbert_vss.left + 0.8, gilbert_vss.left + 22.0)):
         rect(core, "vss", "Metal3", left, bus[0], right, GAP[1] + 0.4)
-        lna.cuts(core, "Via3", left, bus[0], right, bus[1])
+        drawing.cuts(core, "Via3", left, bus[0], right, bus[1])
     _, mirror_vss = max(mirror_pins["vss"], key=lambda found: found[1].top)
     rect(core, "vss", "Metal3", mirror_vss.left, mirror_vss.bottom, mirror_vss.right, GAP[1] + 0.4)
 

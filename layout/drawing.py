@@ -20,6 +20,11 @@ LAYERS = {
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
+# cut size, space and inset from the box that a stack fills
+CUTS = {"Via1": (0.19, 0.29, 0.06), "Via2": (0.19, 0.29, 0.06), "Via3": (0.19, 0.29, 0.06),
+        "Via4": (0.19, 0.29, 0.06), "TopVia1": (0.42, 0.42, 0.42)}
+LEVELS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+
 # A port is a text on its metal with datatype 25, placed on a drawn shape of that net.
 LABEL_DATATYPE = 25
 
@@ -74,6 +79,29 @@ def via(cell, x, y, bottom, top, columns=1, rows=1):
     layout = cell.layout()
     master = layout.create_cell("via_stack", "SG13_dev", params)
     return cell.insert(pya.DCellInstArray(master.cell_index(), pya.DCplxTrans(1, 0, False, x, y)))
+
+
+def cuts(cell, name, x1, y1, x2, y2):
+    size, space, inset = CUTS[name]
+    shapes = cell.shapes(layer(cell.layout(), name))
+
+    def places(low, high):
+        count = max(1, int((high - low - 2 * inset - size) // (size + space)) + 1)
+        start = (low + high - count * size - (count - 1) * space) / 2
+        return [start + i * (size + space) for i in range(count)]
+
+    for x in places(x1, x2):
+        for y in places(y1, y2):
+            shapes.insert(pya.DBox(x, y, x + size, y + size))
+
+
+def stack(cell, net, bottom, top, x1, y1, x2, y2):
+    """Fills a box with metal and cuts from bottom to top metal."""
+    for name in LEVELS[LEVELS.index(bottom):LEVELS.index(top) + 1]:
+        if name in CUTS:
+            cuts(cell, name, x1, y1, x2, y2)
+        else:
+            rect(cell, net, name, x1, y1, x2, y2)
 
 
 def label(cell, net, layer_name, x, y):

@@ -3,12 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import drawing  # noqa: E402
-from drawing import device, pin, rect, via  # noqa: E402
-
-# cut size, space and inset from the box that a stack fills
-CUTS = {"Via1": (0.19, 0.29, 0.06), "Via2": (0.19, 0.29, 0.06), "Via3": (0.19, 0.29, 0.06),
-        "Via4": (0.19, 0.29, 0.06), "TopVia1": (0.42, 0.42, 0.42)}
-LEVELS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+from drawing import cuts, device, pin, rect, stack, via  # noqa: E402
 
 # rfnmos, 15 fingers of 10 um, in the cell's own coordinates
 RF_MOS = {"model": "sg13_lv_nmos", "w": "150u", "l": "0.13u", "ng": 15, "rfmode": 1}
@@ -18,28 +13,6 @@ STRIPS = 16
 FIRST_STRIP = 1.40
 COLUMNS = [(1.25 + 2.04 * i, 2.84 + 2.04 * i) for i in range(5)]
 DEVICE_SPAN = (1.2, 9.4)
-
-
-def cuts(cell, name, x1, y1, x2, y2):
-    size, space, inset = CUTS[name]
-    shapes = cell.shapes(drawing.layer(cell.layout(), name))
-
-    def places(low, high):
-        count = max(1, int((high - low - 2 * inset - size) // (size + space)) + 1)
-        start = (low + high - count * size - (count - 1) * space) / 2
-        return [start + i * (size + space) for i in range(count)]
-
-    for x in places(x1, x2):
-        for y in places(y1, y2):
-            shapes.insert(drawing.pya.DBox(x, y, x + size, y + size))
-
-
-def stack(cell, net, bottom, top, x1, y1, x2, y2):
-    for name in LEVELS[LEVELS.index(bottom):LEVELS.index(top) + 1]:
-        if name in CUTS:
-            cuts(cell, name, x1, y1, x2, y2)
-        else:
-            rect(cell, net, name, x1, y1, x2, y2)
 
 
 def plate(instance, layer_name):
