@@ -24,11 +24,10 @@ def placed(core, block):
             for net, found in drawing.pins(block).items()}
 
 
-def only(pins, net, metal=None):
-    found = [(name, box) for name, box in pins[net] if metal in (None, name)]
-    if len(found) != 1:
-        raise ValueError(f"expected one {net} pin, found {len(found)}")
-    return found[0]
+def only(pins, net):
+    if len(pins[net]) != 1:
+        raise ValueError(f"expected one {net} pin, found {len(pins[net])}")
+    return pins[net][0]
 
 
 def lowest(pins, net):
