@@ -77,9 +77,10 @@ Image noise is not counted. The held chain passes 3.8 dB less than the LNA
 alone at tt, because the 1 pF IF capacitors shunt the mix nodes at the RF,
 and the measurement refuses a hold that passes more than 20 dB less.
 
-Against the schematic of the same circuits (21.42 dB at tt, `scripts/sim
-conv tt`), the extracted core loses 1.0 dB of conversion gain, and its LNA NF
-is lower (1.32 against 1.95 dB at tt), because the sign-off simulates the rf
+Against the schematic of the same circuits at tt (21.42 dB from `scripts/sim
+conv tt`, and an NF of 1.95 dB from `scripts/sim noise tt`), the extracted
+core loses 1.0 dB of conversion gain and its LNA NF is lower (1.32 dB),
+because the sign-off simulates the rf
 transistor finger by finger with less gate resistance. The margins aimed at for the extracted core (a worst gain of
 at least 16.5 dB, a worst NF of at most 3.0 dB and a worst S11 of at most
 -12 dB) held without retuning.
@@ -211,7 +212,7 @@ KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
 `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest, and klayout with
 psutil for the layout scripts, pinned in `requirements.txt`). A whole CI run,
 `bash .ci/run` on a clean clone with 8 cores and an empty HOME, took 4 min
-46 s of wall time, against an aim of 30 minutes. The CI log lists the run
+57 s of wall time, against an aim of 30 minutes. The CI log lists the run
 time of every bench at every corner.
 
 ## Sign-off
