@@ -8,7 +8,7 @@ JOBS ?= 4
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: typ corners mc test measure-tests latchup signoff venv clean op-table layout drc lvs pex picture
+.PHONY: typ corners mc test measure-tests latchup signoff venv clean op-table layout drc lvs pex picture p1db-sweep
 
 venv: .venv/done
 
@@ -79,3 +79,12 @@ clean:
 
 op-table:
 	python3 scripts/op_table.py > doc/operating_point.md
+
+# Outside CI, 72 extracted conv runs of about 200 s each. JOBS reaches the
+# script only when set on the command line or in the environment, so the
+# sweep's own default of 6 holds otherwise. A failed run is written into the
+# report and then fails the target.
+p1db-sweep: venv
+	@python3 scripts/p1db_sweep.py run; status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	  python3 scripts/p1db_sweep.py report && exit $$status

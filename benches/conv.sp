@@ -1,5 +1,5 @@
 conversion gain at a 10 MHz IF
-.param frf=2.44g flo=2.43g prf_dbm=-55
+.param frf=2.44g flo=2.43g prf_dbm=-55 ib1_bit=1 ib0_bit=0
 .csparam frf={frf}
 .csparam flo={flo}
 .include $ROOT/circuits/frontend.sp
@@ -19,8 +19,9 @@ xbonds board_lna board_mix board_if board_bias vdd_lna vdd_mix vdd_if vdd_bias s
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
-vib1 ib1 0 {vdd}
-vib0 ib0 0 0
+* lna current code, 10 unless a run sets the bits
+vib1 ib1 0 {ib1_bit*vdd}
+vib0 ib0 0 {ib0_bit*vdd}
 
 * rf tone of prf_dbm available from 50 ohm
 vrf rf_source 0 dc 0 sin(0 {2*sqrt(100*10**(prf_dbm/10-3))} {frf})

@@ -1,6 +1,8 @@
 lna noise figure at the rf tone
-.param frf=2.44g
+.param frf=2.44g ib1_bit=1 ib0_bit=0 nf_span=20e6 nf_points=3
 .csparam frf={frf}
+.csparam nf_span={nf_span}
+.csparam nf_points={nf_points}
 .include $ROOT/circuits/frontend.sp
 .include $ROOT/benches/board.sp
 
@@ -21,8 +23,9 @@ xbonds board_lna board_mix board_if board_bias vdd_lna vdd_mix vdd_if vdd_bias s
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
-vib1 ib1 0 {vdd}
-vib0 ib0 0 0
+* lna current code, 10 unless a run sets the bits
+vib1 ib1 0 {ib1_bit*vdd}
+vib0 ib0 0 {ib0_bit*vdd}
 
 * The source resistor is noiseless and the measurement adds its noise at
 * 290 K, so that the figure is referred to the standard noise temperature at
@@ -48,16 +51,16 @@ set num_threads=1
 op
 echo $&i(vlna) $&i(vmix) $&i(vif) $&i(vbias) > noise_supply.txt
 echo $&frf > noise_setup.txt
-let start = frf - 10e6
-let stop = frf + 10e6
+let start = frf - nf_span / 2
+let stop = frf + nf_span / 2
 set fstart = $&start
 set fstop = $&stop
-noise v(lna_out) vrf lin 3 $fstart $fstop
+noise v(lna_out) vrf lin $&nf_points $fstart $fstop
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 alter rhold_p = 10
 alter rhold_n = 10
-noise v(mix_p, mix_n) vrf lin 3 $fstart $fstop
+noise v(mix_p, mix_n) vrf lin $&nf_points $fstart $fstop
 setplot noise3
 wrdata noise_held.txt inoise_spectrum onoise_spectrum
 .endc
