@@ -8,7 +8,7 @@ JOBS ?= 4
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: typ corners mc test measure-tests latchup signoff venv clean op-table layout drc lvs pex picture p1db-sweep
+.PHONY: typ corners mc test measure-tests latchup signoff venv clean op-table layout drc lvs pex picture codes datasheet p1db-sweep model-test model
 
 venv: .venv/done
 
@@ -47,6 +47,13 @@ mc: venv
 measure-tests: venv
 	python3 -m pytest -q tests
 
+model-test:
+	tests/model/run.sh
+
+# real-number model, fitted and compared at tt
+model: venv layout
+	signoff sim signoff/frontend.toml model --corner tt --out build/signoff/model.tt
+
 # drawn core
 layout: venv
 	python3 layout/core.py
@@ -72,10 +79,41 @@ signoff: venv layout
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; done
 
-test: measure-tests latchup signoff
+test: measure-tests model-test latchup signoff
 
 clean:
 	rm -rf build
+
+# inputs of the datasheet and the sweeps, made when missing
+build/extracted/core.spice:
+	$(MAKE) pex
+
+build/signoff/core/report.json:
+	$(MAKE) lvs
+
+build/signoff/frontend/spec/table.md:
+	$(MAKE) layout
+	signoff run signoff/frontend.toml
+
+build/codes/noise_wide.txt:
+	$(MAKE) codes
+
+# lna current codes at tt on the extracted core, and one wide noise run
+codes: venv build/extracted/core.spice
+	@rm -rf build/codes && mkdir -p build/codes
+	@{ for code in 00 01 10 11; do for bench in conv noise; do \
+	     echo "$${bench}_$$code $$bench ib1_bit=$${code%?} ib0_bit=$${code#?}"; done; done; \
+	   echo "noise_wide noise nf_span=1e9 nf_points=51"; } \
+	  | xargs -P $(JOBS) -L 1 sh -c 'name=$$0 bench=$$1; shift; \
+	      { echo "# written by make codes: scripts/sim --extracted $$bench tt $$*"; scripts/sim --extracted $$bench tt "$$@"; } \
+	      > build/codes/$$name.log 2>&1 || { cat build/codes/$$name.log; exit 1; }'
+	@{ echo "# copied by make codes from build/sim/tt-extracted/noise-nf_span=1e9-nf_points=51/noise.txt"; cat "build/sim/tt-extracted/noise-nf_span=1e9-nf_points=51/noise.txt"; } > build/codes/noise_wide.txt
+	@{ echo "# copied by make codes from build/sim/tt-extracted/noise-nf_span=1e9-nf_points=51/noise_held.txt"; cat "build/sim/tt-extracted/noise-nf_span=1e9-nf_points=51/noise_held.txt"; } \
+	  > build/codes/noise_wide_held.txt
+	@grep -H -E '^(gain_db|power_mw|lna_nf_db|cascade_nf_friis_db) = ' build/codes/*.log
+
+datasheet: venv build/signoff/frontend/spec/table.md build/signoff/core/report.json build/codes/noise_wide.txt
+	python3 scripts/datasheet.py build/signoff/frontend
 
 op-table:
 	python3 scripts/op_table.py > doc/operating_point.md
@@ -84,7 +122,7 @@ op-table:
 # script only when set on the command line or in the environment, so the
 # sweep's own default of 6 holds otherwise. A failed run is written into the
 # report and then fails the target.
-p1db-sweep: venv
+p1db-sweep: venv build/extracted/core.spice
 	@python3 scripts/p1db_sweep.py run; status=$$?; \
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
 	  python3 scripts/p1db_sweep.py report && exit $$status

@@ -125,7 +125,9 @@ budget were reviewed once more after the first cut landed, in the same way.
      - A fault inside the core is a patch to the layout script with
        ``build = "make layout"``. The circuit fault that moves the model goes
        in a block that stays schematic.
-     - the layout fault of ``signoff/core.toml``, caught by lvs
+     - the layout fault of ``signoff/core.toml``, caught by lvs, and the
+       model fault of ``signoff/frontend.toml``, a slip in ``bias.sp`` caught
+       by the model's own gain row at ss_cold
    * - D2
      - Magic extracts one device a gate finger. At the first cut's finger
        counts the chip has about 410 MOS instances, and the conversion-gain
@@ -135,7 +137,10 @@ budget were reviewed once more after the first cut landed, in the same way.
        which leaves the core with about 100 MOS instances. The LNA mirror
        becomes 1:15 and the Gm mirror 1:8, and the bias block supplies the
        larger reference currents.
-     - the bench run times in the CI log, stated in the README
+     - the bench run times in the CI log, stated in the README. The model
+       bench runs its block decks in parallel, takes the mixer's two levels
+       and its feedthrough from one 500 ns stepped transient, and its own
+       gain row is taken at ss_cold alone.
    * - D3
      - The noise bench tied its quad hold to ``xdut.xcore.xgilbert.lo_gate_p``,
        a path through the chip's subcircuit that the sign-off does not rename

@@ -140,3 +140,20 @@ Start-up that released too early or too late
    of the reference diode and the kick device is stronger. One variant's
    pull-up was then so strong that the kick stayed on and the currents read
    4% high, so the pull-up is now 0.15 um by 20 um.
+
+Model
+-----
+
+A cubic fitted where the chain still expands
+   The first model bench took its high level at -28 dBm, the specification's
+   P1dB limit. On the extracted core at tt the chain still gains 0.3 dB there
+   (the LNA 0.5 dB up, the mixer 0.25 dB down), so the fit gave the LNA an
+   expanding cubic and the model put the input P1dB at -19.6 dBm, where the
+   transistors fall 0.7 dB already at -28 dBm. The high level is now -22 dBm,
+   past the knee of the transistor curve at every corner of the P1dB sweep.
+
+LO feedthrough read after the high level
+   With the LO-alone stretch after the -22 dBm tone, the mixer's feedthrough
+   read -46.6 dB against -48.8 dB from a stretch before any tone, because the
+   bias nets take about 100 ns to recover from the large tone. The LO-alone
+   stretch now opens the run.

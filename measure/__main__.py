@@ -4,9 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import noise, settle, spectrum, twoport, wrdata
+from measure import conversion, noise, settle, twoport, wrdata
 
-SUPPLIES = ["i(vlna)", "i(vmix)", "i(vif)", "i(vbias)"]
+SUPPLIES = conversion.SUPPLIES
 CODES = ["00", "01", "10", "11"]
 GUARANTEED_CODE = "10"
 PORT_OHMS = (50.0, 5000.0)
@@ -31,29 +31,8 @@ def show(name, value):
 
 
 def conv(folder):
-    setup = (folder / "conv_setup.txt").read_text().split()
-    if len(setup) != 2:
-        raise ValueError("conv_setup.txt must hold the rf and lo frequencies")
-    rf, lo = (float(word) for word in setup)
-    names = ["v(rf_in)", "v(if_p)", "v(if_n)", "v(lo_p)", "v(lo_n)", "v(vdd)"] + SUPPLIES
-    data = wrdata.read(folder / "conv.txt", names)
-    time = data["scale"]
-    start, stop = 150e-9, 250e-9
-    intermediate = rf - lo
-    if intermediate <= 0:
-        raise ValueError("the rf tone must lie above the lo")
-
-    rf_in = spectrum.tone(time, data["v(rf_in)"], rf, start, stop)
-    if_diff = data["v(if_p)"] - data["v(if_n)"]
-    if_out = spectrum.tone(time, if_diff, intermediate, start, stop)
-    lo_drive = spectrum.tone(time, data["v(lo_p)"] - data["v(lo_n)"], lo, start, stop)
-    lo_out = spectrum.tone(time, if_diff, lo, start, stop)
-    supply_power = sum(data["v(vdd)"] * data[name] for name in SUPPLIES)
-
-    show("gain_db", 20 * np.log10(abs(if_out) / abs(rf_in)))
-    show("power_mw", 1e3 * spectrum.mean(time, supply_power, start, stop))
-    show("lo_feedthrough_db", 20 * np.log10(abs(lo_out) / abs(lo_drive)))
-    show("if_amplitude_mv", 1e3 * abs(if_out))
+    for name, value in conversion.figures(folder).items():
+        show(name, value)
 
 
 def noise_at(path, frequency):

@@ -1,0 +1,324 @@
+import json
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import datasheet  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+# table.md and values.csv
+
+def test_table_rows_and_worst():
+    rows = datasheet.read_table(CASES / "run" / "spec" / "table.md")
+    assert [row["Worst"] for row in rows] == ["17.068", "1.5828", ""]
+    assert rows[0]["Where"] == "ss_cold"
+    assert rows[1]["Status"] == "met on the schematic"
+    assert rows[2]["Status"] == "not measured"
+
+
+def test_table_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no .*table.md"):
+        datasheet.read_table(tmp_path / "table.md")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda lines: ["| Row | Limit | Worst |"] + lines[1:],
+    lambda lines: lines[:2] + ["| conversion gain | at least 14 | 17.068 | dB |"],
+    lambda lines: lines[:2] + [lines[2].replace("17.068", "seventeen")],
+    lambda lines: lines[:2],
+    lambda lines: [lines[0], "| not a rule |"] + lines[2:],
+])
+def test_table_garbled_fails(tmp_path, garble):
+    lines = (CASES / "run" / "spec" / "table.md").read_text().splitlines()
+    path = tmp_path / "table.md"
+    path.write_text("\n".join(garble(lines)) + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_table(path)
+
+
+def test_values_rows():
+    values = datasheet.read_values(CASES / "run" / "spec" / "values.csv")
+    assert len(values) == 4
+    assert values[1] == {"row": "gain", "where": "ss_cold", "value": 17.0681, "unit": "dB", "netlist": "schematic"}
+
+
+@pytest.mark.parametrize("text", [
+    "row,where,value,unit\ngain,tt,20.4,dB\n",
+    "row,where,value,unit,netlist\ngain,tt,twenty,dB,schematic\n",
+    "row,where,value,unit,netlist\ngain,tt,20.4,dB\n",
+    "row,where,value,unit,netlist\ngain,tt,nan,dB,schematic\n",
+])
+def test_values_garbled_fails(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+
+
+def test_values_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no "):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_figures_of_a_log(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("nf_frequency_ghz = 2.44\nlna_nf_db = 1.31746\nnot a figure\nheld_gain_db = -15.4\n")
+    assert datasheet.read_figures(path) == {"nf_frequency_ghz": 2.44, "lna_nf_db": 1.31746, "held_gain_db": -15.4}
+    with pytest.raises(datasheet.DatasheetError, match="lacks cascade_nf_friis_db"):
+        datasheet.need(datasheet.read_figures(path), ["lna_nf_db", "cascade_nf_friis_db"], path)
+
+
+@pytest.mark.parametrize("text", ["gain_db = abc\n", "gain_db = 20.1\ngain_db = 19.0\n"])
+def test_figures_garbled_fails(tmp_path, text):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_figures(path)
+
+
+# rows and their source
+
+def case_run(tmp_path, extracted, schematic):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "run", folder)
+    (folder / "netlists").mkdir()
+    for cell in extracted:
+        (folder / "netlists" / f"{cell}.spice").write_text("")
+    for cell in schematic:
+        (folder / "netlists" / f"{cell}.schematic.spice").write_text("")
+    return datasheet.read_run(folder)
+
+
+CONFIGURATION = {"spec": [
+    {"name": "gain", "figure": "conv.gain_db", "min": 14, "unit": "dB", "about": "conversion gain at every corner"},
+    {"name": "nf", "figure": "noise.lna_nf_db", "max": 4.0, "unit": "dB", "about": "LNA noise figure"},
+    {"name": "agreement", "figure": "model.gain_error_db", "max": 1.0, "unit": "dB", "about": "model gain agreement"},
+    {"name": "settling", "figure": "settle.settle_us", "max": 2.0, "unit": "us", "about": "bias settling"},
+]}
+
+
+def test_sources_name_the_extracted_core(tmp_path):
+    run = case_run(tmp_path, ["core"], ["bias", "ifbuf"])
+    assert run.extracted == ["core"] and run.schematic == ["bias", "ifbuf"]
+    rows = datasheet.results_rows(CONFIGURATION, [run])
+    assert [row["source"] for row in rows] == [
+        "extracted core, conv bench", "extracted core, noise bench", "model, model bench",
+        "settle bench"]
+    assert rows[3]["row"] is None
+    assert rows[0]["row"]["Worst"] == "17.068"
+    assert datasheet.limit_text(CONFIGURATION["spec"][0]) == "at least 14 dB"
+    assert datasheet.limit_text(CONFIGURATION["spec"][1]) == "at most 4 dB"
+
+
+def test_sources_of_a_schematic_run(tmp_path):
+    run = case_run(tmp_path, [], ["core", "bias", "ifbuf"])
+    rows = datasheet.results_rows(CONFIGURATION, [run])
+    assert rows[0]["source"] == "schematic, conv bench"
+
+
+def test_a_row_in_two_runs_fails(tmp_path):
+    first = case_run(tmp_path / "first", ["core"], ["bias"])
+    second = case_run(tmp_path / "second", ["core"], ["bias"])
+    with pytest.raises(datasheet.DatasheetError, match="in both"):
+        datasheet.results_rows(CONFIGURATION, [first, second])
+
+
+def test_a_row_outside_the_configuration_fails(tmp_path):
+    run = case_run(tmp_path, ["core"], ["bias"])
+    configuration = {"spec": CONFIGURATION["spec"][1:]}
+    with pytest.raises(datasheet.DatasheetError, match="no \\[\\[spec\\]\\]"):
+        datasheet.results_rows(configuration, [run])
+
+
+def test_run_without_results_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no sign-off results"):
+        datasheet.read_run(tmp_path)
+
+
+# model.json
+
+def test_model_record():
+    model = datasheet.read_model(CASES / "model" / "tt" / "model.json", "tt")
+    assert model["figures"]["ip1db_dbm"] == -24.6
+    assert model["blocks"]["mixer"]["gain_db"] == 7.0
+    assert model["curve"].shape == (7, 2)
+
+
+def test_model_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="model bench has not"):
+        datasheet.find_models([tmp_path])
+
+
+def test_model_at_other_corners_is_optional(tmp_path):
+    shutil.copytree(CASES / "model" / "tt", tmp_path / "tt")
+    assert list(datasheet.find_models([tmp_path])) == ["tt"]
+    assert list(datasheet.find_models([CASES / "model"])) == ["tt", "ss_cold"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.pop("figures"),
+    lambda record: record["figures"].pop("ip1db_dbm"),
+    lambda record: record["figures"].update(gain_db="20.1"),
+    lambda record: record["blocks"].pop("ifbuf"),
+    lambda record: record["blocks"]["lna"].pop("nf_db"),
+    lambda record: record.update(corner="ss_hot"),
+    lambda record: record.update(curve=[[-45, 20.1]]),
+    lambda record: record.update(curve=[[-40, 20.1], [-45, 20.1]]),
+    lambda record: record.update(curve=[[-45, "a"], [-40, 20.1]]),
+])
+def test_model_garbled_fails(tmp_path, change):
+    record = json.loads((CASES / "model" / "tt" / "model.json").read_text())
+    change(record)
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_model(path, "tt")
+
+
+def test_model_not_json_fails(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text("{\"corner\": \"tt\",")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_model(path, "tt")
+
+
+# p1db sweep
+
+def test_sweep_points_and_failures():
+    curves, failures = datasheet.read_sweep(CASES / "p1db_sweep.csv")
+    assert sorted(curves) == ["ss_cold", "tt"]
+    assert curves["tt"].tolist() == [[-45, 20.43], [-35, 20.38], [-25, 19.6]]
+    assert failures == [("tt", -20.0, "ngspice did not converge")]
+
+
+def test_missing_sweep_is_said_in_the_text(tmp_path):
+    path = tmp_path / "p1db_sweep.csv"
+    assert datasheet.read_sweep(path) is None
+    text = datasheet.sweep_sentences(None, path)
+    assert "p1db_sweep.csv is not there" in text and "model alone" in text
+    present = datasheet.sweep_sentences(datasheet.read_sweep(CASES / "p1db_sweep.csv"), CASES / "p1db_sweep.csv")
+    assert "One of its runs failed" in present
+
+
+@pytest.mark.parametrize("text", [
+    "corner,available_dbm,gain\ntt,-45,20\n",
+    "corner,available_dbm,gain_db,status\ntt,-45,twenty,ok\n",
+    "corner,available_dbm,gain_db,status\ntt,-45,20,maybe\n",
+    "corner,available_dbm,gain_db,status\ntt,-45,20\n",
+])
+def test_sweep_garbled_fails(tmp_path, text):
+    path = tmp_path / "p1db_sweep.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_sweep(path)
+
+
+# cascade budget
+
+def test_budget_known_case():
+    rows = datasheet.cascade_budget({"lna": 10.0, "mixer": 5.0, "ifbuf": -2.0},
+                                    10 * math.log10(2), 10 * math.log10(3))
+    assert [row["share"] for row in rows] == pytest.approx([1.0, 1.0, 0.0])
+    assert [row["total_gain_db"] for row in rows] == pytest.approx([10.0, 15.0, 13.0])
+    assert [row["total_nf_db"] for row in rows] == pytest.approx([3.0103, 4.7712, 4.7712], abs=1e-4)
+
+
+def test_budget_chain_quieter_than_lna_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cascade_budget({"lna": 10.0, "mixer": 5.0, "ifbuf": -2.0}, 2.0, 1.5)
+
+
+# area
+
+def test_device_outlines():
+    outline = datasheet.device_outline_um2
+    assert outline("sg13_lv_nmos", {"w": "1u", "l": "0.13u", "ng": "1"}, {}, "m") == pytest.approx(1.36 * 0.81)
+    assert outline("sg13_lv_nmos", {"w": "80u", "l": "0.26u", "ng": "8"}, {}, "m") == pytest.approx(10.36 * 5.42)
+    assert outline("sg13_lv_pmos", {"w": "8u", "l": "1u", "ng": "4"}, {}, "m") == pytest.approx(2.62 * 6.44)
+    assert outline("rppd", {"w": "2u", "l": "1.7u"}, {}, "r") == pytest.approx(2.4 * 2.92)
+    assert outline("cap_cmim", {"w": "10u", "l": "10u"}, {}, "c") == pytest.approx(11.2 * 11.2)
+    with pytest.raises(datasheet.DatasheetError):
+        outline("sg13_lv_nmos", {"w": "1u"}, {}, "m")
+    with pytest.raises(datasheet.DatasheetError):
+        outline("npn13G2", {"w": "1u", "l": "1u"}, {}, "q")
+
+
+def test_area_of_a_netlist():
+    subcircuits, parameters = datasheet.read_netlist(CASES / "netlist.sp")
+    found = datasheet.collect(subcircuits, parameters, "chip", "chip", {"core", "bias"}, {})
+    assert sum(area for _, area in found["core"]) == pytest.approx(1.36 * 0.81 + 125.44)
+    assert sum(area for _, area in found["bias"]) == pytest.approx(2.62 * 6.44 + 2.4 * 2.92)
+    assert found["inductors"] == [("chip.xcoil", pytest.approx(2e-9))]
+    rows, factor = datasheet.area_budget(2 * (1.36 * 0.81 + 125.44), found)
+    assert factor == pytest.approx(2.0)
+    assert rows[1]["area_um2"] == pytest.approx(2 * (2.62 * 6.44 + 2.4 * 2.92))
+
+
+def test_device_in_no_block_fails():
+    subcircuits, parameters = datasheet.read_netlist(CASES / "netlist.sp")
+    with pytest.raises(datasheet.DatasheetError, match="in no block"):
+        datasheet.collect(subcircuits, parameters, "chip", "chip", {"core"}, {})
+
+
+def test_spiral_known_case():
+    # 2 turns of 10 um at 2 um in 200 um leave 156 um inside
+    assert datasheet.spiral_inductance(200, 2, 10, 2) == pytest.approx(1.3988e-9, rel=1e-3)
+    turns, outer, inner = datasheet.spiral_outline(3.9e-9)
+    assert datasheet.spiral_inductance(outer, turns, 10, 2.1) == pytest.approx(3.9e-9, rel=1e-6)
+    assert inner <= 2 / 3 * outer
+    assert datasheet.spiral_outline(2.15e-9)[1] < outer
+
+
+# ports
+
+def test_ports_follow_the_subcircuit():
+    root = Path(datasheet.ROOT)
+    ports = datasheet.read_ports(root / "circuits" / "frontend.sp", root / "README.md")
+    assert ports[0][0] == ["rf_in"] and ports[-1][0] == ["vss"]
+    assert ("if_p" in ports[2][0]) and ports[2][1] == "out"
+
+
+def test_ports_not_in_the_readme_fail(tmp_path):
+    netlist = tmp_path / "frontend.sp"
+    netlist.write_text(".subckt cotton_rx rf_in extra vss\n.ends cotton_rx\n")
+    readme = tmp_path / "README.md"
+    readme.write_text("## Ports\n\n| pin | direction | function |\n|---|---|---|\n| rf_in | in | rf |\n"
+                      "| vss | supply | ground |\n\n## Blocks\n")
+    with pytest.raises(datasheet.DatasheetError, match="not those of cotton_rx"):
+        datasheet.read_ports(netlist, readme)
+
+
+# code runs and the lvs area
+
+def test_codes_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="run make codes"):
+        datasheet.read_codes(tmp_path)
+
+
+def test_codes_without_a_figure_fails(tmp_path):
+    for code in datasheet.CODES:
+        (tmp_path / f"conv_{code}.log").write_text("gain_db = 20.4\npower_mw = 6.3\n")
+        (tmp_path / f"noise_{code}.log").write_text("lna_nf_db = 1.3\ncascade_nf_friis_db = 1.6\n")
+    assert datasheet.read_codes(tmp_path)["11"]["chain_nf_db"] == 1.6
+    (tmp_path / "noise_01.log").write_text("lna_nf_db = 1.3\n")
+    with pytest.raises(datasheet.DatasheetError, match="lacks cascade_nf_friis_db"):
+        datasheet.read_codes(tmp_path)
+
+
+def test_core_area(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": {"core.area_um2": 35694.2}}))
+    assert datasheet.core_area(path) == 35694.2
+    for text in ["{", json.dumps({"figures": {}}), json.dumps({"figures": {"core.area_um2": "big"}})]:
+        path.write_text(text)
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.core_area(path)
+    with pytest.raises(datasheet.DatasheetError, match="run make lvs"):
+        datasheet.core_area(tmp_path / "absent.json")
