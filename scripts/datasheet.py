@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import noise, wrdata  # noqa: E402
+from measure import model_fit, noise, wrdata  # noqa: E402
 
 GENERATOR = "make datasheet (scripts/datasheet.py)"
 CODES = ["00", "01", "10", "11"]
@@ -969,6 +969,11 @@ def sweep_sentences(sweep, path):
                 "the model alone.")
     curves, failures = sweep
     text = f"The transistors' points are the p1db sweep's in {relative(path)}, at {listing(sorted(curves))}."
+    points = {corner: model_fit.compression_point(curve[:, 0], curve[:, 1])
+              for corner, curve in sorted(curves.items())}
+    text += " Their gain falls 1 dB below its value at the sweep's lowest level at " + listing(
+        f"{point:.1f} dBm at {corner}" if point is not None else f"no level of the sweep at {corner}"
+        for corner, point in points.items()) + "."
     if failures:
         text += (" One of its runs failed and is left out." if len(failures) == 1
                  else f" {len(failures)} of its runs failed and are left out.")

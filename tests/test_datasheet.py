@@ -207,6 +207,15 @@ def test_missing_sweep_is_said_in_the_text(tmp_path):
     assert "One of its runs failed" in present
 
 
+def test_sweep_text_gives_the_transistors_p1db(tmp_path):
+    path = tmp_path / "p1db_sweep.csv"
+    path.write_text("corner,available_dbm,gain_db,status\n"
+                    "tt,-45,20,ok\ntt,-30,19.5,ok\ntt,-20,18.5,ok\nss_cold,-45,17,ok\nss_cold,-20,16.5,ok\n")
+    text = datasheet.sweep_sentences(datasheet.read_sweep(path), path)
+    assert "-25.0 dBm at tt" in text
+    assert "no level of the sweep at ss_cold" in text
+
+
 @pytest.mark.parametrize("text", [
     "corner,available_dbm,gain\ntt,-45,20\n",
     "corner,available_dbm,gain_db,status\ntt,-45,twenty,ok\n",
