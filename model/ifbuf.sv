@@ -15,11 +15,15 @@ module ifbuf #(
   localparam real pi = 3.14159265358979323846;
   localparam real tick = step / 1e-12;
   localparam real alpha = 1.0 - $exp(-2.0 * pi * pole_hz * step);
+  localparam real peak = a3 < 0.0 ? $sqrt(gain / (-3.0 * a3)) : 0.0;
 
+  real held;
   real drive;
   real d = 0.0;
 
-  assign drive = settled * (gain * mix + a3 * mix * mix * mix);
+  // the cubic held at its peak, as in the lna
+  assign held = peak > 0.0 && mix > peak ? peak : peak > 0.0 && mix < -peak ? -peak : mix;
+  assign drive = settled * (gain * held + a3 * held * held * held);
   assign if_p = common_mode + d / 2;
   assign if_n = common_mode - d / 2;
 

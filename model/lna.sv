@@ -15,13 +15,18 @@ module lna #(
   localparam real sigma = noise_density * $sqrt(1.0 / (2.0 * step));
   // $dist_normal returns an integer, so it draws in millionths of sigma.
   localparam integer scale = 1000000;
+  // A compressive cubic is held at its peak beyond it, where the polynomial
+  // would turn back and then grow without bound.
+  localparam real peak = a3 < 0.0 ? $sqrt(a1 / (-3.0 * a3)) : 0.0;
 
   integer state = seed;
   real n = 0.0;
   real x;
+  real held;
 
   assign x = rf_in + n;
-  assign y = settled * (a1 * x + a3 * x * x * x);
+  assign held = peak > 0.0 && x > peak ? peak : peak > 0.0 && x < -peak ? -peak : x;
+  assign y = settled * (a1 * held + a3 * held * held * held);
 
   // one draw a step, half a step after the sources change
   initial

@@ -33,6 +33,9 @@ pole_gain() {
 # self-checking tests, two at once
 iverilog -g2012 -s cotton_rx_test -o $build/cotton_rx_test.vvp "${sources[@]}" tests/model/cotton_rx_test.sv || exit 1
 iverilog -g2012 -s wake_test -o $build/wake_test.vvp "${sources[@]}" tests/model/wake_test.sv || exit 1
+iverilog -g2012 -s peak_test -o $build/peak_test.vvp "${sources[@]}" tests/model/peak_test.sv || exit 1
+vvp -n $build/peak_test.vvp > $build/peak_test.log 2>&1
+peak_status=$?
 vvp -n $build/cotton_rx_test.vvp > $build/cotton_rx_test.log 2>&1 &
 gain_job=$!
 vvp -n $build/wake_test.vvp +wake +amplitude=1e-3 > $build/wake_test.log 2>&1 &
@@ -41,7 +44,7 @@ wait $gain_job
 gain_status=$?
 wait $wake_job
 wake_status=$?
-for test in cotton_rx_test wake_test; do
+for test in cotton_rx_test wake_test peak_test; do
   cat $build/$test.log
   counts=$(sed -n "s/^$test: \([0-9]*\) passed, \([0-9]*\) failed$/\1 \2/p" $build/$test.log)
   # a test that ended before its closing line counts as one failure
@@ -51,6 +54,7 @@ for test in cotton_rx_test wake_test; do
 done
 [[ $gain_status == 0 ]]; verdict $? "cotton_rx_test exit status" "$gain_status"
 [[ $wake_status == 0 ]]; verdict $? "wake_test exit status" "$wake_status"
+[[ $peak_status == 0 ]]; verdict $? "peak_test exit status" "$peak_status"
 
 # printed wake lines
 wake=$(cat $build/wake_test.log)
