@@ -31,8 +31,11 @@ and temperature.
 
 ## Results
 
-Every figure below was made by one `bash .ci/run` on a clean clone, which
-runs `signoff run` on `signoff/core.toml` and `signoff/frontend.toml`. The
+Every figure below was made by one `bash .ci/run` on a clean clone of commit
+a0beb80, which runs `signoff run` on `signoff/core.toml` and
+`signoff/frontend.toml`. `doc/datasheet.md`, written by `make datasheet` from
+that run, holds the cascade budget, the four LNA current codes, the area and
+the plots. The
 core (LNA devices, Gilbert cell and bias mirrors) is simulated as the netlist
 that the sign-off extracts from `build/layout/core.gds`, capacitance only.
 The bias block, the IF followers, the decoupling and the inductors are
@@ -52,15 +55,18 @@ with bcs passives. Gain, NF, S11 and power are at ib = 10.
 | supply current 2 us after the ramp | at least 1 mA | 3.07 mA | ss_cold | extracted core, settle bench |
 | IF offset sigma, 40 samples at 1.08 V | at most 15 mV | 3.97 mV | tt | extracted core, offset bench |
 | supply power | at most 9 mW | 6.28 mW | tt | extracted core, conv bench |
-| model gain agreement | at most 1 dB | not measured | | the model is not built |
-| input P1dB (stretch) | at least -28 dBm | not measured | | the model is not built |
+| model gain agreement | at most 1 dB | 0.04 dB | ff_cold | model against the extracted core, model bench |
+| input P1dB (stretch) | at least -28 dBm | -27.53 dBm | ss_hot | model, model bench |
 | LNA NF at tt (stretch) | at most 3.0 dB | 1.32 dB | tt | extracted core, noise bench |
 | bias settling after en rises | at most 2 us | 1.12 us | ss_cold | extracted core, settle bench |
 | supply current 2 us after en rises | at least 1 mA | 3.07 mA | ss_cold | extracted core, settle bench |
 | Edwards-Sinsky mu, 0.1 to 10 GHz, all codes | above 1 | 1.0002 | ss_cold | extracted core, sparam bench |
 | supply current of every offset sample | at least 1 mA | 4.26 mA | tt, sample 23 | extracted core, offset bench |
+| conversion gain of the model | at least 14 dB | 17.10 dB | ss_cold | model, model bench |
 
-The last four rows are the project's own. mu stays just above 1 because port 2
+The last five rows are the project's own. The last holds the model's own
+gain to the specification's 14 dB at ss_cold alone, the corner of least
+margin, so that the fault aimed at it reruns one model bench and not four. mu stays just above 1 because port 2
 of the sparam bench sees Ld almost as a short at low frequency through its
 5 kohm reference, so |S22| is close to 1. K is the meaningful margin there.
 The specification sets K on the schematic. It is judged here on the extracted
@@ -85,8 +91,21 @@ transistor finger by finger with less gate resistance. The margins aimed at for 
 at least 16.5 dB, a worst NF of at most 3.0 dB and a worst S11 of at most
 -12 dB) held without retuning.
 
+The model's gain at -55 dBm lies within 0.03 to 0.04 dB of the transistors'
+at each corner. The stretch P1dB row is taken from the model, as the
+specification asks, and the model meets it with -27.53 dBm at ss_hot. The
+transistors' own sweep (`make p1db-sweep`, `doc/p1db_sweep.md`) puts the
+input P1dB at -27.49 dBm at tt, -29.34 dBm at ss_hot, -24.25 dBm at ss_cold
+and -26.87 dBm at ff_cold, so on transistors the stretch row is missed at
+ss_hot. The model reads 0.70 to 1.81 dB higher than the transistors, because
+one cubic a block through -45 and -22 dBm cannot follow the sharp knee of the
+transistor curve.
+
 The planted fault that removes the start-up device fails the start-up row at
 ss_cold (0.13 mA), where the loop stays in its zero-current state. The
+planted model fault, a decimal point slipped in the width of the bias output
+that feeds the mixer (`tests/faults/mixer_mirror_width.patch`), takes the
+model's gain at ss_cold to 1.85 dB and fails the model's own gain row. The
 planted layout fault, a via stack left out of the ls path, fails lvs.
 Every bench but the offset run was also run once at the crossing corners
 that the ranges allow, on the extracted core, and no row was missed there (`doc/crossings.rst`).
@@ -188,6 +207,63 @@ and 10 kohm. Only conv runs the LO. The others hold the RF and LO sources at
 | settle | 1 us supply ramp, then en low for 1 us | settle_us, idd_ma, en_settle_us, en_idd_ma |
 | offset | end of a 4 us supply-ramp transient | if_offset_mv, idd_ma |
 
+## Real-number model
+
+`model/` holds a SystemVerilog model of the receiver with real ports, one
+module a block and a top `cotton_rx`, compiled with `iverilog -g2012` and
+stepped at 1 ps. Its input is the voltage at the rf_in pin.
+
+| block | equation | parameters, from block runs at the same corner |
+|---|---|---|
+| lna | y = s·(a1·x + a3·x^3), x = rf_in + n | a1 and a3 from two levels of the chain run; n a seeded Gaussian sequence whose density is the LNA's added noise from .noise, referred to the pin |
+| mixer | mix = pole(s·(pi/2)·(Gc·y + a3·y^3)·sign(lo_p - lo_n)) + k_ft·(lo_p - lo_n) | Gc and a3 from the same two levels, k_ft from the stretch of that run with no RF tone, the pole from the follower run |
+| ifbuf | if_p - if_n = pole(s·(g·mix + a3·mix^3)) | g and a3 from two IF levels and the pole from an ac sweep, driven through a copy of the mixer's rppd loads and 1 pF |
+| bias | s = 1 - exp(-(t - t_on - delay)/tau) after the supply passes its threshold and after en, 0 while off | threshold, delay and time constant for each event from a settle run of the bias block with the core and followers as its load |
+
+Each compressive cubic is held at its peak beyond it, so that the model stays
+bounded above the levels it was fitted at. The pi/2 makes Gc the measured
+conversion gain, because a square wave passes 2/pi of its fundamental. The
+follower cubic is not in the plan's table. It is fitted because the followers carry a 0.5 V differential IF at
+the high level, and it comes out small (about -0.005 /V^2 of the gain).
+
+The model bench is one command bench, `python3 -m measure.model_bench`,
+listing core, bias and ifbuf. At each corner it writes its decks from
+`benches/model/` and `benches/conv.sp`, each with the sign-off's header and
+netlist included before `frontend.sp`, because ngspice keeps the first
+definition of a subcircuit and the extracted core must be that one. It runs
+them in parallel on one thread each:
+
+| run | deck | what it gives |
+|---|---|---|
+| chain | 500 ns transient, LO alone to 200 ns, -45 dBm from 200 ns, -22 dBm from 350 ns | pin ratio, LNA and mixer a1 and a3, k_ft, the IF levels for the follower run |
+| lna_noise | .noise at lna_out with the LO held, noiseless source | LNA noise density and NF |
+| ifbuf | ac sweep and two 10 MHz levels, bias block and followers alone | follower gain, cubic and pole, mixer output pole |
+| bias | 1 us supply ramp, en low from 5 to 6 us | bias threshold, delays and time constants |
+| conv | the conversion-gain bench as it stands | the transistors' gain, for the comparison only |
+
+Then it compiles the model with the fitted parameters, runs it at -55 dBm
+and from -45 to -10 dBm in 1 dB steps, and prints the model's gain, the
+transistors' gain, gain_error_db and ip1db_dbm. No parameter comes from the
+conv run. The bench also prints chain_circuit_equations, the size of the
+chain run's matrix, which is about 2,100 with the extracted core and 648 with
+the schematic core. Each run folder holds `model.json` with the figures, the
+block figures, the parameters and the model's gain curve.
+
+The CI run of a0beb80 gave, with the transistors' P1dB from the sweep:
+
+| corner | model gain | transistor gain | gain_error_db | model P1dB | transistor P1dB |
+|---|---|---|---|---|---|
+| tt | 20.47 dB | 20.43 dB | 0.04 | -26.64 dBm | -27.49 dBm |
+| ss_hot | 19.58 dB | 19.55 dB | 0.03 | -27.53 dBm | -29.34 dBm |
+| ss_cold | 17.10 dB | 17.07 dB | 0.03 | -23.14 dBm | -24.25 dBm |
+| ff_cold | 20.68 dB | 20.64 dB | 0.04 | -26.17 dBm | -26.87 dBm |
+
+`tests/model/run.sh` (`make model-test`) checks the model in Icarus: a tone
+of known amplitude through known parameters gives the known IF amplitude,
+each cubic gives a1·A + 3/4·a3·A^3, the feedthrough and poles act where they
+should, the noise has the density it was given and repeats with its seed,
+and the receiver wakes up after the supply and after en.
+
 ## Commands
 
 | command | what it does |
@@ -198,7 +274,12 @@ and 10 kohm. Only conv runs the LO. The others hold the RF and LO sources at
 | `make layout drc lvs pex` | draws the core, then runs the sign-off's drc (and `layout/latchup.py`), lvs and pex checks, and writes `build/extracted/core.spice` |
 | `make picture` | writes `doc/layout.png` |
 | `make op-table` | writes `doc/operating_point.md` |
-| `make test` | the measurement tests, the layout, LU.b, then `signoff run` on each configuration in `signoff/` |
+| `make model` | the model bench at tt, extracted core |
+| `make model-test` | the model's own tests in Icarus |
+| `make codes` | conv and noise at the four LNA codes and one wide noise run at tt, extracted core |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/frontend.toml` and `make codes` |
+| `make p1db-sweep` | the conv bench from -45 to -20 dBm at the four corners on the extracted core, outside CI, written to `doc/p1db_sweep.md` |
+| `make test` | the measurement and model tests, the layout, LU.b, then `signoff run` on each configuration in `signoff/` |
 
 `make typ` refuses, in one line and before any run, an RF at or below the LO,
 an RF, LO or IF that is not a whole number of the 10 MHz bins of the 100 ns
@@ -210,10 +291,12 @@ one bench by hand on the schematic, also at the crossing corners, and
 KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
 `signoff` command on the machine. The Python packages come from PyPI into
 `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest, and klayout with
-psutil for the layout scripts, pinned in `requirements.txt`). A whole CI run,
-`bash .ci/run` on a clean clone with 8 cores and an empty HOME, took 4 min
-57 s of wall time, against an aim of 30 minutes. The CI log lists the run
-time of every bench at every corner.
+psutil for the layout scripts, pinned in `requirements.txt`), and Icarus
+Verilog for the model. A whole CI run, `bash .ci/run` on a clean clone with
+8 cores and an empty HOME, took 19 min 55 s of wall time, against an aim of
+30 minutes. The CI log lists the run time of every bench at every corner. The
+model bench is the longest, 496 to 503 s a corner, against 210 to 216 s for
+the extracted conv bench, and the model fault reruns it once at ss_cold.
 
 ## Sign-off
 
@@ -226,15 +309,20 @@ with drc, lvs and pex, holds S11 on it, and plants the layout fault.
 extracted core. Rows not met yet and parts of the specification not built
 yet stand in `signoff/pending` with their reasons, and `.ci/run` prints that
 list. While they stand, the verdict of `signoff/frontend.toml` is SIGNOFF
-OPEN at best. The CI run above gave SIGNOFF PASS for the core and SIGNOFF
-OPEN for the front end, open only on the model row.
+OPEN at best. The only row there now is the `tool:` row for the kit's LU.b,
+a row of the project's own that says what the kit's rule misses and names
+the script that stands in for it. The CI run above gave SIGNOFF PASS for both
+configurations.
 
 ## What is not done yet
 
-The real-number model, the datasheet, the P1dB sweep and the model fault are
-not built, and each is in `signoff/pending`. The bias block and the IF
-followers are not drawn, so their figures are schematic with estimated wire
-loads.
+The bias block and the IF followers are not drawn, so their figures are
+schematic with estimated wire loads, and the datasheet estimates their area
+from their devices. The stretch row for the input P1dB is taken from the model
+as the specification asks, and the model's P1dB is 0.70 to 1.81 dB above the
+transistors' (`doc/p1db_sweep.md`), because one cubic a block through -45 and
+-22 dBm does not follow the sharp knee of the transistor curve. On
+transistors the stretch P1dB is missed at ss_hot (-29.34 dBm).
 
 Design failures met so far, each with its cause and fix, are in
 `doc/failures.rst`, and the design review of the plan is in
