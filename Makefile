@@ -88,8 +88,8 @@ clean:
 build/extracted/core.spice:
 	$(MAKE) pex
 
-build/signoff/core/report.json:
-	$(MAKE) lvs
+build/layout/core.gds:
+	$(MAKE) layout
 
 build/signoff/frontend/spec/table.md:
 	$(MAKE) layout
@@ -112,8 +112,11 @@ codes: venv build/extracted/core.spice
 	  > build/codes/noise_wide_held.txt
 	@grep -H -E '^(gain_db|power_mw|lna_nf_db|cascade_nf_friis_db) = ' build/codes/*.log
 
-datasheet: venv build/signoff/frontend/spec/table.md build/signoff/core/report.json build/codes/noise_wide.txt
-	python3 scripts/datasheet.py build/signoff/frontend
+# The area comes from an lvs check of its own, because a later pex-only run
+# rewrites build/signoff/core/report.json without it.
+datasheet: venv build/layout/core.gds build/signoff/frontend/spec/table.md build/codes/noise_wide.txt
+	signoff run signoff/core.toml --only lvs --out build/signoff/core.lvs
+	python3 scripts/datasheet.py build/signoff/frontend --core-report build/signoff/core.lvs/report.json
 
 op-table:
 	python3 scripts/op_table.py > doc/operating_point.md

@@ -172,3 +172,63 @@ budget were reviewed once more after the first cut landed, in the same way.
        ``bias.sp`` and ``ifbuf.sp`` until they are drawn, each with the length
        it assumes.
      - the netlists of every bench
+
+The model bench as built was reviewed once by a reviewer who had no part in
+it, working from the specification, the plan, the committed model, bench and
+decks, and the run folders of the CI run of a0beb80, by reading, hand
+calculation and Icarus runs of the model. No ngspice run was made for the
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - M1
+     - The model's compression was wrong at its own high level. The fit solved
+       the plain cubic although the model holds each cubic at its peak, and
+       the mixer's high level lies beyond the peak at three corners (1.4 dB at
+       tt). The follower run held the mix nodes at 0.93 V, where the -22 dBm
+       tone pulls them to 0.50 V in the chain, so the followers compressed
+       3.6 dB in the chain against 1.5 dB alone. The model read 16.5 dB at
+       -22 dBm at tt against 13.1 dB on transistors.
+     - serious
+     - The fit solves the held cubic through both levels, and the follower
+       run steps its common mode to the chain's in each window. The model's
+       P1dB now lies below the transistors' at every corner, because one
+       cubic a block still cannot follow the sharp knee.
+     - ``test_high_level_beyond_the_peak_fits_the_held_cubic``, and the model
+       and transistor P1dB side by side in ``doc/p1db_sweep.md``
+   * - M2
+     - The stretch P1dB row read met from the model at ss_hot (-27.53 dBm)
+       while the transistors give -29.34 dBm there.
+     - serious
+     - Follows from M1. The row now reads unmet from the model, as the
+       transistors do at ss_hot.
+     - the ip1db row in ``signoff run``
+   * - M3
+     - The agreement row is taken at -55 dBm, where it cannot see an error in
+       compression or in the split between LNA and mixer.
+     - minor
+     - Not changed. The row is the specification's, and the compressed region
+       is compared with the transistors by the P1dB sweep outside CI.
+     - ``doc/p1db_sweep.md``
+   * - M4
+     - chain_circuit_equations was printed but held by nothing, so a chain
+       run on the schematic core would pass.
+     - minor
+     - A row of the project's own holds it at 1,500 or more (2,107 extracted,
+       648 schematic), and every block run must show in its log that ngspice
+       ignored frontend.sp's copy of core.
+     - the model_extracted_core row
+   * - M5
+     - Nothing compares the fitted wake-up with the settle bench. At ss_cold
+       the one-pole fit reaches 1% about 100 ns before the transistors.
+     - minor
+     - Not changed. The model's wake-up is checked in Icarus with known
+       parameters only.
+     - ``tests/model/wake_test.sv``

@@ -157,3 +157,17 @@ LO feedthrough read after the high level
    read -46.6 dB against -48.8 dB from a stretch before any tone, because the
    bias nets take about 100 ns to recover from the large tone. The LO-alone
    stretch now opens the run.
+
+Followers fitted at the quiet common mode
+   The follower run first held the mix nodes at their operating point with
+   the LO off, 0.93 V at tt. In the chain the rectified Gm current of the
+   -22 dBm tone pulls them to 0.50 V, the followers lose headroom and
+   compress by 3.6 dB against 1.5 dB in the follower run. The follower run
+   now steps its common mode with its level, to the chain's own mix common
+   mode in each window.
+
+Fit that ignored the cubic's hold
+   Once each compressive cubic was held at its peak, the fit still solved the
+   plain cubic, whose fundamental differs from the held one where the high
+   level lies beyond the peak (the mixer at three corners, 1.4 dB at tt).
+   The fit now solves the held cubic through both levels.

@@ -23,8 +23,7 @@ CHAIN_NAMES = ["v(rf_source)", "v(rf_in)", "v(xdut.lna_out)", "v(xdut.mix_p)", "
 
 # stretches of the chain run
 # The lo alone comes first, because the bias nets take some 100 ns to recover
-# from the high level. That level lies past the chain's knee at every corner,
-# so the cubic through it errs towards an early compression point.
+# from the high level. That level lies past the chain's knee at every corner.
 LO_ALONE_START = 150e-9
 LO_ALONE_PERIODS = 100
 LOW_LEVEL = (250e-9, 350e-9)
@@ -74,6 +73,11 @@ def simulate(name, folder, header, netlist, parameters=None):
     if status != 0 or errors:
         raise SimulationError(f"{name}: ngspice {'exited with ' + str(status) if status else 'reported'} "
                               f"{errors[-1] if errors else ''} (see {run / 'run.log'})")
+    # ngspice names the later copy of core that it ignored, which shows that
+    # the netlist's core is the one that ran.
+    if "redefinition of .subckt core, ignored" not in text:
+        raise SimulationError(f"{name}: the log does not show the netlist's core taking precedence "
+                              f"(see {run / 'run.log'})")
     equations = re.findall(r"Circuit Equations = (\d+)", text)
     return run, int(equations[-1]) if equations else None
 
@@ -104,6 +108,7 @@ def chain_blocks(run):
 
     source_low, pin_low, lna_low, if_low = amplitudes(LOW_LEVEL)
     _, pin_high, lna_high, if_high = amplitudes(HIGH_LEVEL)
+    common_mode = (data["v(xdut.mix_p)"] + data["v(xdut.mix_n)"]) / 2
     expected = model_fit.available_to_emf(LOW_DBM)
     if abs(source_low / expected - 1) > 0.01:
         raise ValueError(f"the low level's source reads {source_low:.4g} V against {expected:.4g} V")
@@ -115,7 +120,9 @@ def chain_blocks(run):
     feedthrough = abs(spectrum.tone(time, mix, lo, *alone)) / lo_pins
     return {"pin_ratio": pin_low / source_low, "lna_a1": lna_a1, "lna_a3": lna_a3,
             "mixer_gain": mixer_gain, "mixer_a3": mixer_a3, "mixer_feedthrough": feedthrough,
-            "lo_amplitude": lo_pins / 2, "if_low": if_low, "if_high": if_high}
+            "lo_amplitude": lo_pins / 2, "if_low": if_low, "if_high": if_high,
+            "common_mode_low": spectrum.mean(time, common_mode, *LOW_LEVEL),
+            "common_mode_high": spectrum.mean(time, common_mode, *HIGH_LEVEL)}
 
 
 def lna_noise(run, pin_ratio):
@@ -194,7 +201,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     # block runs and the chain for comparison
-    # The followers run last, at the if levels that the chain run delivered.
+    # The followers run last, at the if levels and common modes that the chain
+    # run delivered.
     with ThreadPoolExecutor(max_workers=3) as pool:
         chain = pool.submit(simulate, "chain", folder, header, netlist)
         comparison = pool.submit(simulate, "conv", folder, header, netlist)
@@ -204,9 +212,10 @@ def main():
         if chain_equations is None:
             raise SimulationError("the chain run's log has no equation count")
         fit = chain_blocks(chain_run)
-        mix_p, mix_n, iref_lna, iref_mix = numbers(noise_run / "lna_noise_op.txt", 4)
+        _, _, iref_lna, iref_mix = numbers(noise_run / "lna_noise_op.txt", 4)
         ifbuf_run, _ = simulate("ifbuf", folder, header, netlist,
-                                {"mix_common_mode": (mix_p + mix_n) / 2, "iref_lna_level": iref_lna,
+                                {"mix_common_mode": fit["common_mode_low"],
+                                 "mix_common_mode_high": fit["common_mode_high"], "iref_lna_level": iref_lna,
                                  "iref_mix_level": iref_mix, "if_low": fit["if_low"], "if_high": fit["if_high"]})
         bias_run, _ = bias.result()
         comparison_run, _ = comparison.result()

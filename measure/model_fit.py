@@ -1,4 +1,5 @@
 import numpy as np
+from scipy import optimize
 
 from measure import settle
 
@@ -15,18 +16,49 @@ def emf_to_available(emf, source_ohms=SOURCE_OHMS):
     return 10 * np.log10(np.asarray(emf, dtype=float) ** 2 / (8 * source_ohms)) + 30
 
 
+def held_fundamental(a1, a3, amplitude, points=4096):
+    """Peak fundamental of a1 x + a3 x^3 for x = A cos(wt), with a compressive
+    cubic held at its peak beyond it, as the model's blocks hold it."""
+    phase = 2 * np.pi * (np.arange(points) + 0.5) / points
+    x = amplitude * np.cos(phase)
+    if a3 < 0:
+        peak = np.sqrt(a1 / (-3 * a3))
+        x = np.clip(x, -peak, peak)
+    return float(2 * np.mean((a1 * x + a3 * x ** 3) * np.cos(phase)))
+
+
 def cubic_from_levels(x_low, y_low, x_high, y_high):
     """a1 and a3 of y = a1 x + a3 x^3 from the fundamental's peak amplitude
     at two input amplitudes. For x = A cos(wt) the fundamental of y is
-    a1 A + 3/4 a3 A^3."""
+    a1 A + 3/4 a3 A^3 while A stays below the cubic's peak. When the high
+    level lies beyond the peak, a3 is solved so that the held cubic of the
+    model passes both levels."""
     levels = np.array([x_low, y_low, x_high, y_high], dtype=float)
     if not np.all(np.isfinite(levels)) or np.any(levels <= 0):
         raise ValueError("the two levels need positive, finite amplitudes")
     if x_high <= x_low * 1.01:
         raise ValueError("the high level must lie above the low one")
     matrix = np.array([[x_low, 0.75 * x_low ** 3], [x_high, 0.75 * x_high ** 3]])
-    a1, a3 = np.linalg.solve(matrix, [y_low, y_high])
-    return float(a1), float(a3)
+    a1, a3 = (float(value) for value in np.linalg.solve(matrix, [y_low, y_high]))
+    if a3 >= 0 or x_high <= np.sqrt(a1 / (-3 * a3)):
+        return a1, a3
+
+    def linear(cubic):
+        return (y_low - 0.75 * cubic * x_low ** 3) / x_low
+
+    def miss(log_cubic):
+        cubic = -np.exp(log_cubic)
+        return held_fundamental(linear(cubic), cubic, x_high) - y_high
+
+    # Between a vanishing a3 and the a3 that puts the low level at the peak,
+    # the held fundamental at the high level falls from the linear gain's
+    # value to about that of the low level.
+    low = np.log(-a3) - 20
+    high = np.log(y_low / (2.25 * x_low ** 3)) - 1e-9
+    if not miss(low) > 0 > miss(high):
+        raise ValueError("no held cubic passes both levels")
+    cubic = -np.exp(optimize.brentq(miss, low, high, xtol=1e-12))
+    return float(linear(cubic)), float(cubic)
 
 
 def compression_amplitude(a1, a3):

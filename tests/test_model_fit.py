@@ -32,6 +32,32 @@ def test_known_cubic_gives_known_a3_and_p1db():
     assert 20 * np.log10(cubic_tone_amplitude(a1, a3, amplitude) / amplitude / a1) == pytest.approx(-1, abs=0.01)
 
 
+def held_tone_amplitude(a1, a3, amplitude, frequency=2.44e9):
+    """Fundamental of the held cubic for a sampled tone."""
+    time = np.arange(0, 100e-9, 2e-12)
+    peak = np.sqrt(a1 / (-3 * a3))
+    x = np.clip(amplitude * np.sin(2 * np.pi * frequency * time), -peak, peak)
+    return abs(spectrum.tone(time, a1 * x + a3 * x ** 3, frequency, 10e-9, 60e-9))
+
+
+def test_high_level_beyond_the_peak_fits_the_held_cubic():
+    a1, a3 = 9.5, -1800.0
+    low, high = 1e-3, 80e-3
+    assert high > np.sqrt(a1 / (-3 * a3))
+    fitted = model_fit.cubic_from_levels(low, held_tone_amplitude(a1, a3, low),
+                                         high, held_tone_amplitude(a1, a3, high))
+    assert fitted[0] == pytest.approx(a1, rel=1e-3)
+    assert fitted[1] == pytest.approx(a3, rel=0.01)
+    assert model_fit.held_fundamental(*fitted, high) == pytest.approx(held_tone_amplitude(a1, a3, high), rel=1e-3)
+
+
+def test_held_fundamental_below_the_peak_is_the_cubic():
+    assert model_fit.held_fundamental(9.5, -1800.0, 0.02) == pytest.approx(9.5 * 0.02 - 0.75 * 1800 * 0.02 ** 3)
+    peak = np.sqrt(9.5 / 5400)
+    assert model_fit.held_fundamental(9.5, -1800.0, 1.0) < model_fit.held_fundamental(9.5, -1800.0, 10.0)
+    assert model_fit.held_fundamental(9.5, -1800.0, 100.0) == pytest.approx(4 / np.pi * 2 / 3 * 9.5 * peak, rel=0.01)
+
+
 def test_expansion_is_not_compression():
     a1, a3 = model_fit.cubic_from_levels(1e-3, 10e-3, 10e-3, 101e-3)
     assert a3 > 0

@@ -1,5 +1,5 @@
 model block run of the if followers from the mixer's output impedance
-.param mix_common_mode=0.9 iref_lna_level=0.6 iref_mix_level=0.6 if_low=0.02 if_high=0.5
+.param mix_common_mode=0.9 mix_common_mode_high=0.9 iref_lna_level=0.6 iref_mix_level=0.6 if_low=0.02 if_high=0.5
 .include $ROOT/circuits/frontend.sp
 .include $ROOT/benches/board.sp
 
@@ -25,11 +25,14 @@ vsource_n source_n tone_n dc {mix_common_mode} ac -0.5
 
 * if steps
 * if_low from the start and if_high from 200 ns, differential peak volts at
-* 10 MHz, on whole periods.
+* 10 MHz, on whole periods. The common mode steps with the level, because the
+* large tone's rectified current pulls the mix nodes down in the chain.
 vlow_p tone_p step_p 0 sin(0 {if_low/2} 10meg)
 vlow_n tone_n step_n 0 sin(0 {-if_low/2} 10meg)
-vhigh_p step_p 0 0 sin(0 {(if_high-if_low)/2} 10meg 200n)
-vhigh_n step_n 0 0 sin(0 {-(if_high-if_low)/2} 10meg 200n)
+vhigh_p step_p shift_p 0 sin(0 {(if_high-if_low)/2} 10meg 200n)
+vhigh_n step_n shift_n 0 sin(0 {-(if_high-if_low)/2} 10meg 200n)
+vshift_p shift_p 0 pwl(0 0 199n 0 200n {mix_common_mode_high-mix_common_mode})
+vshift_n shift_n 0 pwl(0 0 199n 0 200n {mix_common_mode_high-mix_common_mode})
 xrl_p1 source_p load_p1 0 rppd w=2u l=1.7u
 xrl_p2 load_p1 mix_p 0 rppd w=2u l=1.7u
 xrl_p3 source_p load_p3 0 rppd w=2u l=1.7u
