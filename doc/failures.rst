@@ -170,4 +170,6 @@ Fit that ignored the cubic's hold
    Once each compressive cubic was held at its peak, the fit still solved the
    plain cubic, whose fundamental differs from the held one where the high
    level lies beyond the peak (the mixer at three corners, 1.4 dB at tt).
-   The fit now solves the held cubic through both levels.
+   The fit now solves the held cubic through both levels. With this fix and
+   the follower's common mode, the model's P1dB lies 0.4 to 4.6 dB below the
+   transistors', where it lay 0.7 to 1.8 dB above them before.

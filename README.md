@@ -32,7 +32,7 @@ and temperature.
 ## Results
 
 Every figure below was made by one `bash .ci/run` on a clean clone of commit
-a0beb80, which runs `signoff run` on `signoff/core.toml` and
+e62ed8a, which runs `signoff run` on `signoff/core.toml` and
 `signoff/frontend.toml`. `doc/datasheet.md`, written by `make datasheet` from
 that run, holds the cascade budget, the four LNA current codes, the area and
 the plots. The
@@ -55,18 +55,21 @@ with bcs passives. Gain, NF, S11 and power are at ib = 10.
 | supply current 2 us after the ramp | at least 1 mA | 3.07 mA | ss_cold | extracted core, settle bench |
 | IF offset sigma, 40 samples at 1.08 V | at most 15 mV | 3.97 mV | tt | extracted core, offset bench |
 | supply power | at most 9 mW | 6.28 mW | tt | extracted core, conv bench |
-| model gain agreement | at most 1 dB | 0.04 dB | ff_cold | model against the extracted core, model bench |
-| input P1dB (stretch) | at least -28 dBm | -27.53 dBm | ss_hot | model, model bench |
+| model gain agreement | at most 1 dB | 0.09 dB | ss_hot | model against the extracted core, model bench |
+| input P1dB (stretch) | at least -28 dBm | -33.94 dBm, unmet | ss_hot | model, model bench |
 | LNA NF at tt (stretch) | at most 3.0 dB | 1.32 dB | tt | extracted core, noise bench |
 | bias settling after en rises | at most 2 us | 1.12 us | ss_cold | extracted core, settle bench |
 | supply current 2 us after en rises | at least 1 mA | 3.07 mA | ss_cold | extracted core, settle bench |
 | Edwards-Sinsky mu, 0.1 to 10 GHz, all codes | above 1 | 1.0002 | ss_cold | extracted core, sparam bench |
 | supply current of every offset sample | at least 1 mA | 4.26 mA | tt, sample 23 | extracted core, offset bench |
-| conversion gain of the model | at least 14 dB | 17.10 dB | ss_cold | model, model bench |
+| conversion gain of the model | at least 14 dB | 17.11 dB | ss_cold | model, model bench |
+| matrix size of the model's chain run | at least 1,500 | 2,107 | every corner | extracted core, model bench |
 
-The last five rows are the project's own. The last holds the model's own
-gain to the specification's 14 dB at ss_cold alone, the corner of least
-margin, so that the fault aimed at it reruns one model bench and not four. mu stays just above 1 because port 2
+The last six rows are the project's own. The model's gain row holds the
+model's own gain to the specification's 14 dB at ss_cold alone, the corner
+of least margin, so that the fault aimed at it reruns one model bench and not
+four. The matrix-size row fails a chain run on the schematic core, which has
+648 equations. mu stays just above 1 because port 2
 of the sparam bench sees Ld almost as a short at low frequency through its
 5 kohm reference, so |S22| is close to 1. K is the meaningful margin there.
 The specification sets K on the schematic. It is judged here on the extracted
@@ -91,15 +94,16 @@ transistor finger by finger with less gate resistance. The margins aimed at for 
 at least 16.5 dB, a worst NF of at most 3.0 dB and a worst S11 of at most
 -12 dB) held without retuning.
 
-The model's gain at -55 dBm lies within 0.03 to 0.04 dB of the transistors'
+The model's gain at -55 dBm lies within 0.04 to 0.09 dB of the transistors'
 at each corner. The stretch P1dB row is taken from the model, as the
-specification asks, and the model meets it with -27.53 dBm at ss_hot. The
+specification asks, and it is unmet: the model gives -30.29 dBm at tt and
+-33.94 dBm at ss_hot, and meets -28 dBm only at ss_cold and ff_cold. The
 transistors' own sweep (`make p1db-sweep`, `doc/p1db_sweep.md`) puts the
 input P1dB at -27.49 dBm at tt, -29.34 dBm at ss_hot, -24.25 dBm at ss_cold
-and -26.87 dBm at ff_cold, so on transistors the stretch row is missed at
-ss_hot. The model reads 0.70 to 1.81 dB higher than the transistors, because
-one cubic a block through -45 and -22 dBm cannot follow the sharp knee of the
-transistor curve.
+and -26.87 dBm at ff_cold, so on transistors too the stretch row is missed
+at ss_hot. The model reads 0.44 to 4.60 dB below the transistors, because
+one cubic a block through -45 and -22 dBm spreads over the whole range a
+compression that the transistors show as a sharp knee.
 
 The planted fault that removes the start-up device fails the start-up row at
 ss_cold (0.13 mA), where the loop stays in its zero-current state. The
@@ -217,14 +221,16 @@ stepped at 1 ps. Its input is the voltage at the rf_in pin.
 |---|---|---|
 | lna | y = s·(a1·x + a3·x^3), x = rf_in + n | a1 and a3 from two levels of the chain run; n a seeded Gaussian sequence whose density is the LNA's added noise from .noise, referred to the pin |
 | mixer | mix = pole(s·(pi/2)·(Gc·y + a3·y^3)·sign(lo_p - lo_n)) + k_ft·(lo_p - lo_n) | Gc and a3 from the same two levels, k_ft from the stretch of that run with no RF tone, the pole from the follower run |
-| ifbuf | if_p - if_n = pole(s·(g·mix + a3·mix^3)) | g and a3 from two IF levels and the pole from an ac sweep, driven through a copy of the mixer's rppd loads and 1 pF |
+| ifbuf | if_p - if_n = pole(s·(g·mix + a3·mix^3)) | g and a3 from the two IF levels and common modes of the chain run, the pole from an ac sweep, driven through a copy of the mixer's rppd loads and 1 pF |
 | bias | s = 1 - exp(-(t - t_on - delay)/tau) after the supply passes its threshold and after en, 0 while off | threshold, delay and time constant for each event from a settle run of the bias block with the core and followers as its load |
 
 Each compressive cubic is held at its peak beyond it, so that the model stays
-bounded above the levels it was fitted at. The pi/2 makes Gc the measured
+bounded above the levels it was fitted at, and the fit solves the held cubic
+where a high level lies beyond the peak. The pi/2 makes Gc the measured
 conversion gain, because a square wave passes 2/pi of its fundamental. The
-follower cubic is not in the plan's table. It is fitted because the followers carry a 0.5 V differential IF at
-the high level, and it comes out small (about -0.005 /V^2 of the gain).
+follower cubic is not in the plan's table. It is fitted because at the high
+level the rectified Gm current pulls the mix nodes from about 0.89 V to
+0.50 V at tt, and the followers then lose headroom.
 
 The model bench is one command bench, `python3 -m measure.model_bench`,
 listing core, bias and ifbuf. At each corner it writes its decks from
@@ -235,9 +241,9 @@ them in parallel on one thread each:
 
 | run | deck | what it gives |
 |---|---|---|
-| chain | 500 ns transient, LO alone to 200 ns, -45 dBm from 200 ns, -22 dBm from 350 ns | pin ratio, LNA and mixer a1 and a3, k_ft, the IF levels for the follower run |
+| chain | 500 ns transient, LO alone to 200 ns, -45 dBm from 200 ns, -22 dBm from 350 ns | pin ratio, LNA and mixer a1 and a3, k_ft, the IF levels and mix common modes for the follower run |
 | lna_noise | .noise at lna_out with the LO held, noiseless source | LNA noise density and NF |
-| ifbuf | ac sweep and two 10 MHz levels, bias block and followers alone | follower gain, cubic and pole, mixer output pole |
+| ifbuf | ac sweep and two 10 MHz levels at the chain's mix common modes, bias block and followers alone | follower gain, cubic and pole, mixer output pole |
 | bias | 1 us supply ramp, en low from 5 to 6 us | bias threshold, delays and time constants |
 | conv | the conversion-gain bench as it stands | the transistors' gain, for the comparison only |
 
@@ -246,17 +252,19 @@ and from -45 to -10 dBm in 1 dB steps, and prints the model's gain, the
 transistors' gain, gain_error_db and ip1db_dbm. No parameter comes from the
 conv run. The bench also prints chain_circuit_equations, the size of the
 chain run's matrix, which is about 2,100 with the extracted core and 648 with
-the schematic core. Each run folder holds `model.json` with the figures, the
+the schematic core, and a row of the project's own holds it at 1,500 or
+more. Every block run must also show in its log that ngspice ignored the
+copy of core in `frontend.sp`. Each run folder holds `model.json` with the figures, the
 block figures, the parameters and the model's gain curve.
 
-The CI run of a0beb80 gave, with the transistors' P1dB from the sweep:
+The CI run of e62ed8a gave, with the transistors' P1dB from the sweep:
 
 | corner | model gain | transistor gain | gain_error_db | model P1dB | transistor P1dB |
 |---|---|---|---|---|---|
-| tt | 20.47 dB | 20.43 dB | 0.04 | -26.64 dBm | -27.49 dBm |
-| ss_hot | 19.58 dB | 19.55 dB | 0.03 | -27.53 dBm | -29.34 dBm |
-| ss_cold | 17.10 dB | 17.07 dB | 0.03 | -23.14 dBm | -24.25 dBm |
-| ff_cold | 20.68 dB | 20.64 dB | 0.04 | -26.17 dBm | -26.87 dBm |
+| tt | 20.49 dB | 20.43 dB | 0.06 | -30.29 dBm | -27.49 dBm |
+| ss_hot | 19.63 dB | 19.55 dB | 0.09 | -33.94 dBm | -29.34 dBm |
+| ss_cold | 17.11 dB | 17.07 dB | 0.04 | -27.01 dBm | -24.25 dBm |
+| ff_cold | 20.69 dB | 20.64 dB | 0.05 | -27.31 dBm | -26.87 dBm |
 
 `tests/model/run.sh` (`make model-test`) checks the model in Icarus: a tone
 of known amplitude through known parameters gives the known IF amplitude,
@@ -293,9 +301,9 @@ KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
 `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest, and klayout with
 psutil for the layout scripts, pinned in `requirements.txt`), and Icarus
 Verilog for the model. A whole CI run, `bash .ci/run` on a clean clone with
-8 cores and an empty HOME, took 19 min 55 s of wall time, against an aim of
+8 cores and an empty HOME, took 20 min 47 s of wall time, against an aim of
 30 minutes. The CI log lists the run time of every bench at every corner. The
-model bench is the longest, 496 to 503 s a corner, against 210 to 216 s for
+model bench is the longest, 489 to 499 s a corner, against about 210 s for
 the extracted conv bench, and the model fault reruns it once at ss_cold.
 
 ## Sign-off
@@ -319,10 +327,11 @@ configurations.
 The bias block and the IF followers are not drawn, so their figures are
 schematic with estimated wire loads, and the datasheet estimates their area
 from their devices. The stretch row for the input P1dB is taken from the model
-as the specification asks, and the model's P1dB is 0.70 to 1.81 dB above the
-transistors' (`doc/p1db_sweep.md`), because one cubic a block through -45 and
--22 dBm does not follow the sharp knee of the transistor curve. On
-transistors the stretch P1dB is missed at ss_hot (-29.34 dBm).
+as the specification asks, and is unmet there (-33.94 dBm at ss_hot). The
+model's P1dB is 0.44 to 4.60 dB below the transistors' (`doc/p1db_sweep.md`),
+because one cubic a block through -45 and -22 dBm does not follow the sharp
+knee of the transistor curve. On transistors the stretch P1dB is missed at
+ss_hot (-29.34 dBm) and met at the other three corners.
 
 Design failures met so far, each with its cause and fix, are in
 `doc/failures.rst`, and the design review of the plan is in

@@ -9,10 +9,10 @@ The input P1dB is the available power at which the gain has fallen 1 dB below th
 
 | corner | small-signal gain | transistor P1dB | model P1dB |
 |---|---|---|---|
-| tt | 20.41 dB | -27.49 dBm | -26.64 dBm |
-| ss_hot | 19.53 dB | -29.34 dBm | -27.53 dBm |
-| ss_cold | 17.07 dB | -24.25 dBm | -23.14 dBm |
-| ff_cold | 20.60 dB | -26.87 dBm | -26.17 dBm |
+| tt | 20.41 dB | -27.49 dBm | -30.29 dBm |
+| ss_hot | 19.53 dB | -29.34 dBm | -33.94 dBm |
+| ss_cold | 17.07 dB | -24.25 dBm | -27.01 dBm |
+| ff_cold | 20.60 dB | -26.87 dBm | -27.31 dBm |
 
 ![conversion gain against available input power](p1db_sweep.png)
 
