@@ -107,9 +107,8 @@ codes: venv build/extracted/core.spice
 	  | xargs -P $(JOBS) -L 1 sh -c 'name=$$0 bench=$$1; shift; \
 	      { echo "# written by make codes: scripts/sim --extracted $$bench tt $$*"; scripts/sim --extracted $$bench tt "$$@"; } \
 	      > build/codes/$$name.log 2>&1 || { cat build/codes/$$name.log; exit 1; }'
-	@{ echo "# copied by make codes from build/sim/tt-extracted/noise-nf_span=1e9-nf_points=51/noise.txt"; cat "build/sim/tt-extracted/noise-nf_span=1e9-nf_points=51/noise.txt"; } > build/codes/noise_wide.txt
-	@{ echo "# copied by make codes from build/sim/tt-extracted/noise-nf_span=1e9-nf_points=51/noise_held.txt"; cat "build/sim/tt-extracted/noise-nf_span=1e9-nf_points=51/noise_held.txt"; } \
-	  > build/codes/noise_wide_held.txt
+	@for part in "" _held; do source=build/sim/tt-extracted/noise-nf_span=1e9-nf_points=51/noise$$part.txt; \
+	  { echo "# copied by make codes from $$source"; cat "$$source"; } > build/codes/noise_wide$$part.txt || exit 1; done
 	@grep -H -E '^(gain_db|power_mw|lna_nf_db|cascade_nf_friis_db) = ' build/codes/*.log
 
 # The area comes from an lvs check of its own, because a later pex-only run

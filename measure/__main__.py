@@ -35,27 +35,14 @@ def conv(folder):
         show(name, value)
 
 
-def noise_at(path, frequency):
-    """Input-referred noise density and the gain from the source at one
-    frequency of a .noise run."""
-    data = wrdata.read(path, ["inoise_spectrum", "onoise_spectrum"])
-    point = np.argmin(abs(data["scale"] - frequency))
-    if abs(data["scale"][point] - frequency) > 1e3:
-        raise ValueError(f"{path.name} has no point at {frequency:g} Hz")
-    added, output = data["inoise_spectrum"][point], data["onoise_spectrum"][point]
-    if added <= 0:
-        raise ValueError(f"{path.name}: no input noise at {frequency:g} Hz")
-    return added, output / added
-
-
 def noise_figure(folder):
     alive(folder / "noise_supply.txt")
     setup = (folder / "noise_setup.txt").read_text().split()
     if len(setup) != 1:
         raise ValueError("noise_setup.txt must hold the rf frequency")
     frequency = float(setup[0])
-    lna_noise, lna_gain = noise_at(folder / "noise.txt", frequency)
-    held_noise, held_gain = noise_at(folder / "noise_held.txt", frequency)
+    lna_noise, lna_gain = noise.noise_at(folder / "noise.txt", frequency)
+    held_noise, held_gain = noise.noise_at(folder / "noise_held.txt", frequency)
     lna_gain_db, held_gain_db = 20 * np.log10(lna_gain), 20 * np.log10(held_gain)
     noise.check_hold(lna_gain_db, held_gain_db)
     lna = noise.noise_figure_db(lna_noise)

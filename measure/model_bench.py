@@ -127,13 +127,7 @@ def chain_blocks(run):
 
 def lna_noise(run, pin_ratio):
     rf = numbers(run / "lna_noise_setup.txt", 1)[0]
-    data = wrdata.read(run / "lna_noise.txt", ["inoise_spectrum", "onoise_spectrum"])
-    point = np.argmin(abs(data["scale"] - rf))
-    if abs(data["scale"][point] - rf) > 1e3:
-        raise ValueError(f"lna_noise.txt has no point at {rf:g} Hz")
-    added = data["inoise_spectrum"][point]
-    if not added > 0:
-        raise ValueError("the lna adds no noise")
+    added, _ = noise.noise_at(run / "lna_noise.txt", rf)
     return {"lna_noise_density": added * pin_ratio, "lna_nf_db": float(noise.noise_figure_db(added))}
 
 
@@ -212,7 +206,7 @@ def main():
         if chain_equations is None:
             raise SimulationError("the chain run's log has no equation count")
         fit = chain_blocks(chain_run)
-        _, _, iref_lna, iref_mix = numbers(noise_run / "lna_noise_op.txt", 4)
+        iref_lna, iref_mix = numbers(noise_run / "lna_noise_op.txt", 2)
         ifbuf_run, _ = simulate("ifbuf", folder, header, netlist,
                                 {"mix_common_mode": fit["common_mode_low"],
                                  "mix_common_mode_high": fit["common_mode_high"], "iref_lna_level": iref_lna,
@@ -235,7 +229,8 @@ def main():
     parameters.update({
         "bias_supply_threshold": fit["bias_threshold"], "bias_supply_delay": fit["bias_supply_delay"],
         "bias_supply_tau": fit["bias_supply_tau"], "bias_enable_delay": fit["bias_enable_delay"],
-        "bias_enable_tau": fit["bias_enable_tau"], "step": STEP, "vdd": float(os.environ["SIGNOFF_VDD"])})
+        "bias_enable_tau": fit["bias_enable_tau"], "noise_seed": SEED, "step": STEP,
+        "vdd": float(os.environ["SIGNOFF_VDD"])})
     compile_model(folder, parameters)
 
     # model against the transistors

@@ -1,5 +1,7 @@
 import numpy as np
 
+from measure import wrdata
+
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 
@@ -12,6 +14,19 @@ def noise_figure_db(added_noise, source_ohms=50.0):
         raise ValueError("input noise must be finite and not negative")
     source = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms
     return 10 * np.log10(1 + added_noise ** 2 / source)
+
+
+def noise_at(path, frequency):
+    """Input-referred noise density and the gain from the source at one
+    frequency of a .noise run."""
+    data = wrdata.read(path, ["inoise_spectrum", "onoise_spectrum"])
+    point = np.argmin(abs(data["scale"] - frequency))
+    if abs(data["scale"][point] - frequency) > 1e3:
+        raise ValueError(f"{path.name} has no point at {frequency:g} Hz")
+    added, output = data["inoise_spectrum"][point], data["onoise_spectrum"][point]
+    if added <= 0:
+        raise ValueError(f"{path.name}: no input noise at {frequency:g} Hz")
+    return added, output / added
 
 
 def cascade_estimate_db(lna_db, held_db):

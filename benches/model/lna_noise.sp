@@ -34,7 +34,7 @@ rlo_n lo_n 0 50
 set num_threads=1
 op
 echo $&i(vlna) $&i(vmix) $&i(vif) $&i(vbias) > lna_noise_supply.txt
-echo $&v(xdut.mix_p) $&v(xdut.mix_n) $&v(xdut.iref_lna) $&v(xdut.iref_mix) > lna_noise_op.txt
+echo $&v(xdut.iref_lna) $&v(xdut.iref_mix) > lna_noise_op.txt
 echo $&frf > lna_noise_setup.txt
 let start = frf - 10e6
 let stop = frf + 10e6
