@@ -38,6 +38,12 @@ IF tone aliasing in the measurement
    before the FFT, and a test with a 650 MHz tone beside the IF checks it. The
    gain at tt moved by 0.001 dB.
 
+Area lost from the lvs report
+   ``make datasheet`` first read the core's area from
+   ``build/signoff/core/report.json``, which a later ``make pex`` rewrites
+   without the lvs figures, so the datasheet stopped on a clean clone. The
+   datasheet now runs its own lvs check into ``build/signoff/core.lvs``.
+
 LNA
 ---
 

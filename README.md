@@ -317,9 +317,10 @@ with drc, lvs and pex, holds S11 on it, and plants the layout fault.
 extracted core. Rows not met yet and parts of the specification not built
 yet stand in `signoff/pending` with their reasons, and `.ci/run` prints that
 list. While they stand, the verdict of `signoff/frontend.toml` is SIGNOFF
-OPEN at best. The only row there now is the `tool:` row for the kit's LU.b,
-a row of the project's own that says what the kit's rule misses and names
-the script that stands in for it. The CI run above gave SIGNOFF PASS for both
+OPEN at best. Two rows of the project's own stand there now: the `tool:`
+row for the kit's LU.b, which says what the kit's rule misses and names the
+script that stands in for it, and the stretch P1dB row, unmet from the model
+with its best figures. The CI run above gave SIGNOFF PASS for both
 configurations.
 
 ## What is not done yet
