@@ -8,7 +8,7 @@ JOBS ?= 4
 
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: typ corners mc test measure-tests latchup signoff venv clean op-table layout drc lvs pex picture codes datasheet p1db-sweep model-test model
+.PHONY: typ corners mc test measure-tests latchup signoff venv clean op-table layout extraction drc lvs pex picture codes datasheet p1db-sweep model-test model
 
 venv: .venv/done
 
@@ -51,12 +51,23 @@ model-test:
 	tests/model/run.sh
 
 # real-number model, fitted and compared at tt
-model: venv layout
+model: venv extraction
 	signoff sim signoff/frontend.toml model --corner tt --out build/signoff/model.tt
 
 # drawn core
 layout: venv
 	python3 layout/core.py
+
+# The sign-off simulates the project's own extraction, Magic's netlist with
+# the parallel fingers of each device merged, so that the rf transistors keep
+# the kit's per-device gate resistance. A layout that does not match its
+# schematic leaves no merged netlist, and the target goes on so that the lvs
+# check, which fails on it, is what reports the mismatch.
+extraction: venv layout
+	@rm -f build/merged/core.spice
+	@if signoff extract -D own_core= signoff/core.toml core --to build/magic; then \
+	  python3 layout/merge_fingers.py build/magic/core.spice build/merged/core.spice; \
+	else echo "extraction: no merged netlist, because the layout does not match its schematic"; fi
 
 latchup: layout
 	python3 layout/latchup.py build/layout/core.gds core
@@ -64,17 +75,17 @@ latchup: layout
 drc: layout latchup
 	signoff run signoff/core.toml --only drc
 
-lvs: layout
+lvs: extraction
 	signoff run signoff/core.toml --only lvs
 
-pex: layout
+pex: extraction
 	signoff run signoff/core.toml --only pex
 	signoff extract signoff/core.toml core
 
 picture: layout
 	python3 layout/picture.py build/layout/core.gds doc/layout.png
 
-signoff: venv layout
+signoff: venv extraction
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; done
@@ -92,7 +103,7 @@ build/layout/core.gds:
 	$(MAKE) layout
 
 build/signoff/frontend/spec/table.md:
-	$(MAKE) layout
+	$(MAKE) extraction
 	signoff run signoff/frontend.toml
 
 build/codes/noise_wide.txt:

@@ -1,10 +1,9 @@
 * board parts around the receiver
-.param lg=9.1n lbond=0
+.param lg=11n lbond=0
 
-* lg and the pad and esd capacitance of rf_in
+* lg, the board's matching inductor
 .subckt rf_board port rf_in
 xlg port rf_in ind l={lg} q=30
-cpad rf_in 0 150f
 .ends rf_board
 
 .subckt if_load out

@@ -5,7 +5,7 @@
 .include inductors.sp
 .include decoupling.sp
 
-.param lsource=2.15n ldrain=3.9n
+.param lsource=1.55n ldrain=3.9n
 
 .subckt cotton_rx rf_in lo_p lo_n if_p if_n en ib1 ib0 vdd_lna vdd_mix vdd_if vdd_bias vss
 xcore rf_in ls lna_out lo_p lo_n mix_p mix_n iref_lna iref_mix vdd_lna vdd_mix vss core
@@ -25,6 +25,44 @@ xld lna_out vdd_lna ind l={ldrain} q=10
 * supply decoupling
 xdecouple_lna vdd_lna vss decoupling
 xdecouple_mix vdd_mix vss decoupling
+
+* pads and esd
+* The kit's bondpad is an empty subcircuit, so each pad is an estimate for an
+* 80 um square of TopMetal2 over substrate. Every signal pin has the kit's
+* 2 kV diodes to its own supply and to vss, and every supply pin the kit's
+* clamp to vss.
+xpad_rf_in rf_in vss cparasitic c=25f $ 80 um pad on TopMetal2
+xesd_rf_in_vdd vdd_lna rf_in vss diodevdd_2kv
+xesd_rf_in_vss vdd_lna rf_in vss diodevss_2kv
+xpad_lo_p lo_p vss cparasitic c=25f $ 80 um pad on TopMetal2
+xesd_lo_p_vdd vdd_mix lo_p vss diodevdd_2kv
+xesd_lo_p_vss vdd_mix lo_p vss diodevss_2kv
+xpad_lo_n lo_n vss cparasitic c=25f $ 80 um pad on TopMetal2
+xesd_lo_n_vdd vdd_mix lo_n vss diodevdd_2kv
+xesd_lo_n_vss vdd_mix lo_n vss diodevss_2kv
+xpad_if_p if_p vss cparasitic c=25f $ 80 um pad on TopMetal2
+xesd_if_p_vdd vdd_if if_p vss diodevdd_2kv
+xesd_if_p_vss vdd_if if_p vss diodevss_2kv
+xpad_if_n if_n vss cparasitic c=25f $ 80 um pad on TopMetal2
+xesd_if_n_vdd vdd_if if_n vss diodevdd_2kv
+xesd_if_n_vss vdd_if if_n vss diodevss_2kv
+xpad_en en vss cparasitic c=25f $ 80 um pad on TopMetal2
+xesd_en_vdd vdd_bias en vss diodevdd_2kv
+xesd_en_vss vdd_bias en vss diodevss_2kv
+xpad_ib1 ib1 vss cparasitic c=25f $ 80 um pad on TopMetal2
+xesd_ib1_vdd vdd_bias ib1 vss diodevdd_2kv
+xesd_ib1_vss vdd_bias ib1 vss diodevss_2kv
+xpad_ib0 ib0 vss cparasitic c=25f $ 80 um pad on TopMetal2
+xesd_ib0_vdd vdd_bias ib0 vss diodevdd_2kv
+xesd_ib0_vss vdd_bias ib0 vss diodevss_2kv
+xpad_vdd_lna vdd_lna vss cparasitic c=25f $ 80 um pad on TopMetal2
+xclamp_vdd_lna vdd_lna vss nmoscl_2
+xpad_vdd_mix vdd_mix vss cparasitic c=25f $ 80 um pad on TopMetal2
+xclamp_vdd_mix vdd_mix vss nmoscl_2
+xpad_vdd_if vdd_if vss cparasitic c=25f $ 80 um pad on TopMetal2
+xclamp_vdd_if vdd_if vss nmoscl_2
+xpad_vdd_bias vdd_bias vss cparasitic c=25f $ 80 um pad on TopMetal2
+xclamp_vdd_bias vdd_bias vss nmoscl_2
 
 * wire loads outside the core
 * Estimates at 0.1 fF/um for a 2 um wide Metal5 line over substrate, with

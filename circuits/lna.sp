@@ -3,11 +3,12 @@
 .subckt lna rf_in ls lna_out vb_lna vdd_lna vss
 
 * input
-xcblk gate rf_in cap_cmim w=38.2u l=38.2u $ 2.2 pF dc block, centres the match with a 9.1 nH lg, keeps the gate bias time constant under 70 ns
+xcblk gate rf_in cap_cmim w=38.2u l=38.2u $ 2.2 pF dc block, centres the match with an 11 nH lg, keeps the gate bias time constant under 70 ns
 xrbias vb_lna gate vss rhigh w=0.5u l=8u $ 26 kohm, at least 22 kohm at every corner, 0.03 dB of nf
 
 * The gate-source MIM adds to Cgs, so that Re(Zin) = gm*Ls/(Cgs+Cex) comes
-* to 50 ohm at 2.5 mA with Ls near 2.2 nH.
+* to 50 ohm at 2.3 mA with Ls near 1.55 nH. The kit's rf device adds about
+* 40 ohm of gate resistance behind Cgs, which Cex partly bypasses.
 xcex gate ls cap_cmim w=10u l=10u $ 0.15 pF, near the Cgs of xm1
 
 * amplifier

@@ -221,9 +221,10 @@ review.
      - chain_circuit_equations was printed but held by nothing, so a chain
        run on the schematic core would pass.
      - minor
-     - A row of the project's own holds it at 1,500 or more (2,107 extracted,
-       648 schematic), and every block run must show in its log that ngspice
-       ignored frontend.sp's copy of core.
+     - A row of the project's own holds it at 740 or more (782 with the
+       merged extracted core, 698 with the schematic core), and every block
+       run must show in its log that ngspice ignored frontend.sp's copy of
+       core.
      - the model_extracted_core row
    * - M5
      - Nothing compares the fitted wake-up with the settle bench. At ss_cold
@@ -232,3 +233,49 @@ review.
      - Not changed. The model's wake-up is checked in Icarus with known
        parameters only.
      - ``tests/model/wake_test.sv``
+
+The landed design at 0070d77 was reviewed again with runs of its extracted
+netlists, and the plan's sections on the RF port, the large-signal path and
+the rest of the chip were then reviewed once by a reviewer who had no part in
+them. The two findings below are closed by the project's own extraction and
+the ESD at the pins. E2, E3 and L2 to L5 belong to the large-signal path and
+to the rest of the chip, and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E1
+     - Magic writes each 15-finger rf transistor as fifteen single-finger
+       devices, and the kit's rf model adds its fixed 40 ohm gate resistance
+       to each, so the extracted M1 carries a fifteenth of it. With the
+       fingers merged back at tt the LNA NF read 1.74 dB against 1.32 dB and
+       the worst in-band S11 -15.1 dB against -22.7 dB.
+     - serious
+     - The sign-off simulates the project's own extraction, Magic's netlist
+       with the parallel fingers of every device merged into one
+       multi-finger instance by ``layout/merge_fingers.py``. With the kit's
+       ESD at rf_in in place of the 150 fF stand-in, the match was retuned
+       with Lg and Ls.
+     - the sign-off's comparison of that netlist with the schematic before
+       every run, ``tests/test_merge_fingers.py``, and the noise and sparam
+       benches on it at every corner
+   * - L1
+     - A fault that edits a drawn block keeps the clean merged netlist in its
+       copy, so the sign-off compares a stale netlist with the patched
+       schematic and records an error, which no fault counts as caught. Once
+       the key is set, ``signoff extract`` also returns the own netlist and
+       cannot give Magic's.
+     - serious
+     - ``make extraction`` draws the core, takes Magic's netlist with the key
+       emptied (``signoff extract -D own_core= ... --to build/magic``) and
+       merges it into ``build/merged/core.spice``. ``make signoff``,
+       ``make pex`` and the layout fault build with it. A layout that does
+       not match its schematic leaves no merged netlist, and lvs reports it.
+     - the layout fault of ``signoff/core.toml``, run by hand and in CI,
+       caught by lvs

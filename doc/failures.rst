@@ -44,6 +44,28 @@ Area lost from the lvs report
    without the lvs figures, so the datasheet stopped on a clean clone. The
    datasheet now runs its own lvs check into ``build/signoff/core.lvs``.
 
+ESD current read with its charge current
+   The first pins bench read a peak of 174 uA in the ESD diodes of rf_in at
+   -15 dBm at tt, which would have meant that they conduct. A diode's ``id``
+   in an ngspice transient includes the current of its junction capacitance,
+   and ``capcur`` alone read the same 174 uA. The bench now takes ``capcur``
+   off, which leaves a few picoamperes of junction current at tt.
+
+Layout fault stopped by its own build
+   ``signoff extract`` refuses a layout that does not match its schematic, so
+   the first ``make extraction`` failed on the layout fault's copy, and the
+   sign-off counts a failed build as no catch. The target now removes the
+   merged netlist and goes on when Magic's netlist cannot be taken, and the
+   lvs check then fails on the layout.
+
+Matrix-size row below its bound after the merge
+   The model bench's chain run held about 2,100 equations with Magic's
+   per-finger netlist, and its row asked for 1,500 or more so that a chain
+   run on the schematic core (648) would fail. With the fingers merged and
+   the ESD at the pins the first run read 782, and the schematic core 698,
+   so the row failed on the right netlist. The bound is now 740, between
+   the two counts of the same run.
+
 LNA
 ---
 
@@ -58,6 +80,16 @@ Noise figure flattered by the default transistor model
    about 1 dB better NF than the kit's rf model (1.23 against 2.22 dB at tt).
    Both LNA devices use ``rfmode=1`` and were sized and tuned again with it,
    and they must be drawn with the rf transistor cell.
+
+Match lost with the kit's rf devices and the ESD
+   With the fingers of M1 and M2 merged back into the kit's 15-finger rf
+   device, and the 150 fF stand-in at rf_in replaced by the pad and the
+   kit's ESD diodes (about 80 fF), the worst in-band S11 at tt read -8.07 dB
+   with the first cut's 9.1 nH Lg and 2.15 nH Ls. The input read 60 - j39
+   ohm at 2.44 GHz. The merged device has less gate capacitance than fifteen
+   single fingers, and its 40 ohm gate resistance adds to the real part. Lg
+   is now 11 nH and Ls 1.55 nH, chosen from a sweep of both at the four
+   corners, which gives a worst S11 of -14.5 dB.
 
 Slow gate bias
    With a 4 pF DC block the gate-bias time constant was 116 ns at ss_cold, a

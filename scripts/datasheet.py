@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import model_fit, noise, wrdata  # noqa: E402
+from measure import conversion, model_fit, noise, wrdata  # noqa: E402
 
 GENERATOR = "make datasheet (scripts/datasheet.py)"
 CODES = ["00", "01", "10", "11"]
@@ -28,6 +28,7 @@ S11_SPAN_HZ = (2.0e9, 2.9e9)
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SWEEP_COLUMNS = ["corner", "available_dbm", "gain_db", "status"]
+LEVEL_FIGURES = ["if_common_mode_v", "lo_leakage_dbm"]
 MODEL_FIGURES = ["gain_db", "transistor_gain_db", "gain_error_db", "ip1db_dbm"]
 MODEL_BLOCKS = {
     "lna": ["gain_db", "nf_db"],
@@ -65,6 +66,7 @@ PMOS_MODELS = {"sg13_lv_pmos"}
 RESISTOR_MODELS = {"rppd", "rhigh"}
 MIM_MODELS = {"cap_cmim"}
 WIRE_MODELS = {"cparasitic"}
+PAD_MODELS = {"diodevdd_2kv", "diodevss_2kv", "nmoscl_2"}
 INDUCTOR_SUBCIRCUIT = "ind"
 ESTIMATED_BLOCKS = ["bias", "ifbuf"]
 
@@ -193,6 +195,32 @@ def read_run(folder):
                        if not path.name.endswith(".schematic.spice") and path.stem not in schematic)
     return Run(folder, read_table(spec / "table.md"), read_values(spec / "values.csv"), report,
                extracted, schematic)
+
+
+def bench_values(configuration, runs, bench, names):
+    """Figures of one bench at every corner of the configuration, from the values.csv
+    rows of the [[spec]] rows that judge them."""
+    corners = [corner["name"] for corner in configuration["corner"]]
+    files = listing(relative(run.folder / "spec" / "values.csv") for run in runs)
+    found = {corner: {} for corner in corners}
+    for name in names:
+        figure = f"{bench}.{name}"
+        rows = {spec["name"] for spec in configuration["spec"] if spec["figure"] == figure}
+        if not rows:
+            raise DatasheetError(f"no [[spec]] row of the configuration has figure = \"{figure}\", so no "
+                                 "values.csv holds it: add one, with stretch = true if it has no limit")
+        for run in runs:
+            for value in run.values:
+                if value["row"] not in rows or value["where"] not in found:
+                    continue
+                known = found[value["where"]].setdefault(name, value["value"])
+                if known != value["value"]:
+                    raise DatasheetError(f"{figure} reads both {known:g} and {value['value']:g} "
+                                         f"at {value['where']} in {files}")
+        missing = [corner for corner in corners if name not in found[corner]]
+        if missing:
+            raise DatasheetError(f"{files} lacks {figure} at {listing(missing)} (row {listing(sorted(rows))})")
+    return found
 
 
 def spec_notes(report):
@@ -401,7 +429,7 @@ def collect(subcircuits, parameters, master, path, groups, found, group=None):
         where = f"{path}.{instance.name}"
         inner = instance.master
         block = inner if inner in groups else group
-        if inner in WIRE_MODELS:
+        if inner in WIRE_MODELS or inner in PAD_MODELS:
             continue
         if inner == INDUCTOR_SUBCIRCUIT:
             henries = spice_value(instance.parameters.get("l", ""), parameters, where)
@@ -465,6 +493,11 @@ def area_budget(drawn_core_um2, found):
         rows.append({"block": where, "devices_um2": None, "area_um2": outer ** 2, "how": "spiral",
                      "henries": henries, "turns": turns, "outer_um": outer, "inner_um": inner})
     return rows, factor
+
+
+def board_inductance(path, name="lg"):
+    _, parameters = read_netlist(path)
+    return spice_value(f"{{{name}}}", parameters, path)
 
 
 def core_area(report_path):
@@ -745,6 +778,8 @@ class Inputs:
     changed: list
     s11: dict
     wide: tuple
+    levels: dict
+    lg_henries: float
 
 
 def gather(arguments):
@@ -765,6 +800,7 @@ def gather(arguments):
     noise_figures = dict(zip(names, need(read_figures(noise_log), names, noise_log)))
     conv_log = typical_folder(runs, "conv") / "post.log"
     transistor_gain_db, = need(read_figures(conv_log), ["gain_db"], conv_log)
+    levels = bench_values(configuration, runs, "conv", LEVEL_FIGURES)
 
     model = models[TYPICAL][0]
     gains = {block: model["blocks"][block]["gain_db"] for block in BLOCK_TITLES}
@@ -774,11 +810,12 @@ def gather(arguments):
     found = collect(subcircuits, parameters, "cotton_rx", "cotton_rx", {"core", "bias", "ifbuf", "decoupling"}, {})
     areas, factor = area_budget(core_area(arguments.core_report), found)
     ports = read_ports(ROOT / "circuits" / "frontend.sp", ROOT / "README.md")
+    lg_henries = board_inductance(ROOT / "benches" / "board.sp")
     commit, changed = tree_state(Path(arguments.out))
     s11 = s11_curves(runs)
     wide = wide_noise(Path(arguments.codes))
     return Inputs(arguments, runs, configuration, models, sweep, codes, noise_figures, transistor_gain_db,
-                  budget, areas, factor, ports, commit, changed, s11, wide)
+                  budget, areas, factor, ports, commit, changed, s11, wide, levels, lg_henries)
 
 
 DESIGN = (
@@ -907,7 +944,24 @@ def results_lines(inputs):
 def ports_lines(inputs):
     rows = [[", ".join(names), direction, function] for names, direction, function in inputs.ports]
     return ["## Ports", "", "The pins of the cotton_rx subcircuit, in its order.", ""] + table(
-        ["pin", "direction", "function"], rows) + [""]
+        ["pin", "direction", "function"], rows) + [""] + levels_lines(inputs.levels, inputs.runs,
+                                                                       inputs.lg_henries)
+
+
+def levels_lines(levels, runs, lg_henries):
+    start, stop = conversion.WINDOW
+    files = listing(relative(run.folder / "spec" / "values.csv") for run in runs)
+    plural = "runs" if len(runs) > 1 else "run"
+    rows = [[corner, f"{figures['if_common_mode_v']:.3f}", f"{figures['lo_leakage_dbm']:.1f}"]
+            for corner, figures in levels.items()]
+    return ["### IF common mode and LO leakage", "",
+            "The table gives the common mode of the IF pins with the LO running, and the LO power that leaks "
+            f"back out of rf_in through the board's {lg_henries * 1e9:.3g} nH Lg into the 50 ohm source. "
+            f"The figures are the conv bench's at each corner, read from {files} of the sign-off {plural} "
+            f"that this datasheet is built from. The common mode is the mean of if_p and if_n from "
+            f"{start * 1e9:g} to {stop * 1e9:g} ns, the window of the conversion gain. The leakage is the power "
+            "at the LO frequency in the source's 50 ohm.",
+            ""] + table(["corner", "IF common mode (V)", "LO leakage into the source (dBm)"], rows) + [""]
 
 
 def codes_lines(inputs):
@@ -959,8 +1013,8 @@ def area_lines(inputs):
         f"{SPIRAL_SPACE_UM:g} um spacing, with the fewest turns that bring its inner diameter to at most two "
         "thirds of the outer one. Its size is solved from the current-sheet expression of Simple Accurate "
         "Expressions for Planar Spiral Inductances (Mohan, Hershenson, Boyd and Lee), and its area is the "
-        "square round the outer turn, with no keep-out. Pads, the seal ring and the routes between the blocks "
-        "are not counted.", ""]
+        "square round the outer turn, with no keep-out. The pads with their ESD diodes and supply clamps, the "
+        "seal ring and the routes between the blocks are not counted.", ""]
 
 
 def sweep_sentences(sweep, path):

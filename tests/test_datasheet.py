@@ -45,7 +45,7 @@ def test_table_garbled_fails(tmp_path, garble):
 
 def test_values_rows():
     values = datasheet.read_values(CASES / "run" / "spec" / "values.csv")
-    assert len(values) == 4
+    assert len(values) == 8
     assert values[1] == {"row": "gain", "where": "ss_cold", "value": 17.0681, "unit": "dB", "netlist": "schematic"}
 
 
@@ -140,6 +140,79 @@ def test_a_row_outside_the_configuration_fails(tmp_path):
 def test_run_without_results_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no sign-off results"):
         datasheet.read_run(tmp_path)
+
+
+# if common mode and lo leakage
+
+LEVEL_CONFIGURATION = {"corner": [{"name": "tt"}, {"name": "ss_cold"}], "spec": CONFIGURATION["spec"] + [
+    {"name": "if_common_mode", "figure": "conv.if_common_mode_v", "stretch": True, "unit": "V",
+     "about": "IF common mode with the LO running"},
+    {"name": "lo_leakage", "figure": "conv.lo_leakage_dbm", "stretch": True, "unit": "dBm",
+     "about": "LO power out of rf_in into the source"},
+]}
+
+
+def levels(runs, configuration=LEVEL_CONFIGURATION):
+    return datasheet.bench_values(configuration, runs, "conv", datasheet.LEVEL_FIGURES)
+
+
+def test_levels_at_every_corner(tmp_path):
+    found = levels([case_run(tmp_path, ["core"], ["bias"])])
+    assert found == {"tt": {"if_common_mode_v": 0.495, "lo_leakage_dbm": -117.0},
+                     "ss_cold": {"if_common_mode_v": 0.452, "lo_leakage_dbm": -112.5}}
+
+
+def test_levels_table_names_the_bench_and_the_run(tmp_path):
+    run = case_run(tmp_path, ["core"], ["bias"])
+    lines = datasheet.levels_lines(levels([run]), [run], 11e-9)
+    assert "| tt | 0.495 | -117.0 |" in lines
+    assert "| ss_cold | 0.452 | -112.5 |" in lines
+    text = lines[2]
+    assert "conv bench" in text and "spec/values.csv" in text and "11 nH Lg" in text
+    assert "150 to 250 ns" in text
+
+
+def test_values_without_the_levels_fail(tmp_path):
+    run = case_run(tmp_path, ["core"], ["bias"])
+    path = run.folder / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(("if_common_mode", "lo_"))))
+    with pytest.raises(datasheet.DatasheetError, match="lacks conv.if_common_mode_v at tt and ss_cold"):
+        levels([datasheet.read_run(run.folder)])
+
+
+def test_a_corner_without_a_level_fails(tmp_path):
+    run = case_run(tmp_path, ["core"], ["bias"])
+    path = run.folder / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("lo_leakage,ss_cold,-112.5,dBm,schematic\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="lacks conv.lo_leakage_dbm at ss_cold"):
+        levels([datasheet.read_run(run.folder)])
+
+
+def test_a_level_that_no_row_judges_fails(tmp_path):
+    run = case_run(tmp_path, ["core"], ["bias"])
+    configuration = {**LEVEL_CONFIGURATION,
+                     "spec": [spec for spec in LEVEL_CONFIGURATION["spec"] if spec["name"] != "lo_leakage"]}
+    with pytest.raises(datasheet.DatasheetError, match="no \\[\\[spec\\]\\] row .*conv.lo_leakage_dbm"):
+        levels([run], configuration)
+
+
+def test_levels_that_disagree_between_runs_fail(tmp_path):
+    first = case_run(tmp_path / "first", ["core"], ["bias"])
+    second = case_run(tmp_path / "second", ["core"], ["bias"])
+    path = second.folder / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("if_common_mode,tt,0.495", "if_common_mode,tt,0.501"))
+    with pytest.raises(datasheet.DatasheetError, match="reads both"):
+        levels([first, datasheet.read_run(second.folder)])
+
+
+def test_lg_is_read_from_the_board(tmp_path):
+    path = tmp_path / "board.sp"
+    path.write_text("* board\n.param lg=11n lbond=0\n")
+    assert datasheet.board_inductance(path) == pytest.approx(11e-9)
+    path.write_text("* board\n.param lbond=0\n")
+    with pytest.raises(datasheet.DatasheetError, match="no .param lg"):
+        datasheet.board_inductance(path)
 
 
 # model.json

@@ -85,26 +85,103 @@ def test_tone_needs_whole_periods_inside_the_run():
         spectrum.tone(time, np.sin(time), 10e6, 200e-9, 300e-9)
 
 
-def test_conv_figures(tmp_path, capsys):
+def write_conv_run(folder, board_rf=None, if_common_mode=0.6, if_offset=0.0, lo_at_rf_in=0.0):
     time = uneven_time(250e-9, 60000)
-    rf = 1e-3 * np.cos(2 * np.pi * 2.44e9 * time)
-    intermediate = 5e-3 * np.cos(2 * np.pi * 10e6 * time)
+    rf = 1e-3 * np.cos(2 * np.pi * 2.44e9 * time) + lo_at_rf_in * np.cos(2 * np.pi * 2.43e9 * time + 0.7)
+    if board_rf is None:
+        board_rf = 2e-3 * np.cos(2 * np.pi * 2.44e9 * time)
+    intermediate = 5e-3 * np.cos(2 * np.pi * 10e6 * time) + if_offset / 2
     lo = 0.3 * np.sin(2 * np.pi * 2.43e9 * time)
     supply = np.full_like(time, 1.2)
     currents = [np.full_like(time, amps) for amps in (2.5e-3, 2e-3, 0.6e-3, 0.3e-3)]
-    write_columns(tmp_path / "conv.txt", time,
-                  [rf, intermediate, -intermediate, lo, -lo, supply] + currents)
-    (tmp_path / "conv_setup.txt").write_text("2.44E+09 2.43E+09\n")
+    write_columns(folder / "conv.txt", time,
+                  [rf, board_rf, if_common_mode + intermediate, if_common_mode - intermediate, lo, -lo, supply]
+                  + currents)
+    (folder / "conv_setup.txt").write_text("2.44E+09 2.43E+09\n")
+    return time
+
+
+def test_conv_figures(tmp_path, capsys):
+    write_conv_run(tmp_path)
     assert post.main(["conv", str(tmp_path)]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["gain_db"]) == pytest.approx(20.0, abs=0.02)
-    assert float(figures["power_mw"]) == pytest.approx(6.48, rel=1e-3)
+    figures = printed(capsys)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.02)
+    assert figures["power_mw"] == pytest.approx(6.48, rel=1e-3)
+
+
+def test_lo_leakage_of_a_known_tone(tmp_path, capsys):
+    # 10 mV peak across 50 ohm is 1 uW, beside a stronger rf tone one bin away
+    time = uneven_time(250e-9, 60000)
+    board_rf = 10e-3 * np.cos(2 * np.pi * 2.43e9 * time + 1.1) + 30e-3 * np.cos(2 * np.pi * 2.44e9 * time)
+    write_conv_run(tmp_path, board_rf=board_rf, lo_at_rf_in=4e-3)
+    assert post.main(["conv", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["lo_leakage_dbm"] == pytest.approx(-30.0, abs=0.02)
+    assert figures["lo_at_rf_in_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_no_lo_at_the_source_reads_far_below(tmp_path, capsys):
+    write_conv_run(tmp_path)
+    assert post.main(["conv", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["lo_leakage_dbm"] < -120
+    assert figures["lo_at_rf_in_mv"] < 1e-4
+
+
+def test_if_common_mode_ignores_the_differential_signal(tmp_path, capsys):
+    write_conv_run(tmp_path, if_common_mode=0.62)
+    assert post.main(["conv", str(tmp_path)]) == 0
+    quiet = printed(capsys)["if_common_mode_v"]
+    write_conv_run(tmp_path, if_common_mode=0.62, if_offset=0.1)
+    assert post.main(["conv", str(tmp_path)]) == 0
+    offset = printed(capsys)["if_common_mode_v"]
+    assert quiet == pytest.approx(0.62, abs=1e-5)
+    assert offset == pytest.approx(0.62, abs=1e-5)
+
+
+def test_if_common_mode_is_taken_over_the_gain_window(tmp_path, capsys):
+    time = write_conv_run(tmp_path)
+    # a common mode that steps at 150 ns is read at its later level
+    data = np.loadtxt(tmp_path / "conv.txt")
+    step = np.where(time < 150e-9, 0.3, 0.0)
+    data[:, 5] += step
+    data[:, 7] += step
+    np.savetxt(tmp_path / "conv.txt", data)
+    assert post.main(["conv", str(tmp_path)]) == 0
+    assert printed(capsys)["if_common_mode_v"] == pytest.approx(0.6, abs=1e-3)
 
 
 def test_conv_refuses_lo_above_rf(tmp_path):
     time = np.linspace(0, 250e-9, 20001)
-    write_columns(tmp_path / "conv.txt", time, [np.zeros_like(time)] * 10)
+    write_columns(tmp_path / "conv.txt", time, [np.zeros_like(time)] * 11)
     (tmp_path / "conv_setup.txt").write_text("2.42E+09 2.43E+09\n")
+    assert post.main(["conv", str(tmp_path)]) == 1
+
+
+def test_conv_without_board_rf_fails(tmp_path, capsys):
+    write_conv_run(tmp_path)
+    data = np.loadtxt(tmp_path / "conv.txt")
+    np.savetxt(tmp_path / "conv.txt", np.delete(data, [2, 3], axis=1))
+    assert post.main(["conv", str(tmp_path)]) == 1
+    assert "expected 22 columns" in capsys.readouterr().err
+
+
+def test_conv_with_a_garbled_board_rf_fails(tmp_path, capsys):
+    write_conv_run(tmp_path)
+    lines = (tmp_path / "conv.txt").read_text().splitlines()
+    words = lines[100].split()
+    words[3] = "nan"
+    lines[100] = " ".join(words)
+    (tmp_path / "conv.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["conv", str(tmp_path)]) == 1
+    assert "not finite" in capsys.readouterr().err
+
+
+def test_conv_without_its_setup_fails(tmp_path):
+    write_conv_run(tmp_path)
+    (tmp_path / "conv_setup.txt").write_text("2.44E+09\n")
+    assert post.main(["conv", str(tmp_path)]) == 1
+    (tmp_path / "conv_setup.txt").unlink()
     assert post.main(["conv", str(tmp_path)]) == 1
 
 

@@ -17,18 +17,18 @@ and temperature.
 
 ```
  board                     chip (cotton_rx)
- 50 ohm -- Lg 9.1 nH --- rf_in --+-- core (drawn) ----------------------------------+
-           (Q 30)       150 fF   |  lna: Cblk, M1/M2 cascode, Cex -- lna_out          |
+ 50 ohm -- Lg 11 nH ---- rf_in --+-- core (drawn) ----------------------------------+
+           (Q 30)      pad, ESD  |  lna: Cblk, M1/M2 cascode, Cex -- lna_out          |
                                  |            |              |                        |
-                        Ls 2.15 nH (Q 10)    Ld 3.9 nH     gilbert: Gm pair, quad,   |-- mix_p/n -- ifbuf -- if_p/n
+                        Ls 1.55 nH (Q 10)    Ld 3.9 nH     gilbert: Gm pair, quad,   |-- mix_p/n -- ifbuf -- if_p/n
                                  |           (Q 10)        rppd loads                 |        (1 pF || 10 kohm each)
  LO 2 x 0.3 V pk, 50 ohm -- lo_p/n ----------------------> mirrors: vb_lna, vb_gm,   |
                                  |                          lo_cm replica             |
                                  +----------------------------------------------------+
                   bias (beta multiplier, start-up, en, ib[1:0]) -> iref_lna, iref_mix, iref_if
                   decoupling on vdd_lna and vdd_mix
+                  pads with the kit's ESD diodes on every signal pin, the kit's clamp on every supply pin
 ```
-
 ## Results
 
 Every figure below was made by one `bash .ci/run` on a clean clone of commit
@@ -144,13 +144,25 @@ lo_p cap gives lo_gate_p 16.8 fF to vss against 14.7 fF for lo_gate_n (the
 Gilbert cell's own extraction). The two load strings reach mix_p and mix_n
 on Metal2 and Metal3 lanes. The LO feedthrough at tt is -59.5 dB.
 
-Magic extracts one device a gate finger, so the finger counts were chosen
-with simulation time in mind: the extracted core holds 99 MOS devices, and
-the replicas became 1:15 for the LNA and 1:8 for the Gm pair, with the bias
-block supplying the larger reference currents. The first extracted
-conversion-gain run, timed at tt before the rest of the work, took 4 min 35 s
-on one thread, against 51 s on the schematic. In the CI run each corner took
-193 to 207 s.
+Magic extracts one device a gate finger, and the kit's rf transistor adds
+its fixed 40 ohm gate resistance to every device, so fifteen single-finger
+devices carry a fifteenth of the gate resistance of the kit's 15-finger
+device. The sign-off therefore simulates the project's own extraction.
+`make extraction` draws the core, takes Magic's netlist with the `own_core`
+variable emptied (`signoff extract -D own_core= signoff/core.toml core --to
+build/magic`), and `layout/merge_fingers.py` merges the parallel fingers of
+every device into one multi-finger instance in `build/merged/core.spice`.
+Fingers are merged when they share gate, bulk, model, length and the
+unordered pair of drain and source nets. Widths, ng and the junction areas
+and perimeters add up, rfmode is kept, pre_layout is set to 0, and every
+capacitor is kept. The merged core holds 16 MOS devices, against 99 in
+Magic's netlist. The sign-off compares this netlist with the schematic before
+every run, through the `extracted` key of the core cell.
+
+One conversion-gain run at tt (`scripts/sim --extracted conv tt`), with the
+merged netlist and with Magic's per-finger netlist run side by side on one
+thread each on an otherwise idle 8-core machine, took 129 s and 369 s. The
+per-finger netlist also reads 1.5 dB less gain (21.39 against 22.87 dB).
 
 The specification's LU.b (every part of every N+ area outside NWell within
 20 um of a substrate tie) is measured by `layout/latchup.py`, because the
@@ -174,6 +186,12 @@ them, so the project writes no copy of them.
 | vdd_lna, vdd_mix, vdd_if, vdd_bias | supply | the one 1.2 V core supply, bonded to four pins so that each block's current can be measured |
 | vss | supply | ground |
 
+Each signal pin has the kit's 2 kV ESD diodes, `diodevdd_2kv` to the
+supply of the block it feeds and `diodevss_2kv` to vss, and each supply pin
+the kit's `nmoscl_2` clamp to vss. The kit's `bondpad` is an empty
+subcircuit, so each pad is an estimated 25 fF for an 80 um square on
+TopMetal2. The two diodes add 50 to 55 fF to each pin.
+
 With en = 0 the reference, the mirrors and the follower sinks carry no
 current. The mix nodes then rise to the supply and the followers still drive
 the 10 kohm loads, so the chip draws about 0.14 mA at ss_cold (the settle
@@ -193,23 +211,24 @@ One block a file in `circuits/`, each device with the reason for its size.
 | ifbuf.sp | ifbuf | two source followers and their mirrored sinks, estimated wire loads |
 | decoupling.sp | decoupling | 34 pF of MOS capacitance across a supply and 34 pF behind 5 ohm |
 | inductors.sp | ind | lumped inductor with the series resistance for its Q at 2.44 GHz |
-| frontend.sp | cotton_rx, periphery | the chip: the core, and around it the bias block, the followers, Ls, Ld, the decoupling and the wire loads of the routes outside the core, each with the length it assumes |
+| frontend.sp | cotton_rx, periphery | the chip: the core, and around it the bias block, the followers, Ls, Ld, the decoupling, the pads with their ESD diodes and supply clamps, and the wire loads of the routes outside the core, each with the length it assumes |
 
 ## Benches
 
 Plain ngspice decks in `benches/`. Every bench drives the RF pin from 50 ohm
-through Lg (Q = 30) with 150 fF on rf_in, and loads each IF output with 1 pF
-and 10 kohm. Only conv runs the LO. The others hold the RF and LO sources at
+through the board's Lg (Q = 30), and loads each IF output with 1 pF and
+10 kohm. Only conv and pins run the LO. The others hold the RF and LO sources at
 0 V behind 50 ohm. The supply pins are fed through bond wires of `lbond`,
 0 H unless a run sets it. The measurements are Python in `measure/`.
 
 | bench | analysis | figures |
 |---|---|---|
-| conv | 250 ns transient, -55 dBm tone, DFT over 150 to 250 ns | gain_db, power_mw, lo_feedthrough_db |
+| conv | 250 ns transient, -55 dBm tone, DFT over 150 to 250 ns | gain_db, power_mw, lo_feedthrough_db, if_common_mode_v, lo_leakage_dbm |
 | noise | .noise at the RF (2.44 GHz unless `frf` is set), noiseless source with its 290 K noise added, at lna_out and then at the mix nodes with the quad held in one state; core and periphery at the top level, so that the hold reaches the extracted core | lna_nf_db, lna_gain_db, held_gain_db, cascade_nf_friis_db |
 | sparam | .sp, 0.1 to 10 GHz at 50 points a decade and 2.40 to 2.48 GHz at 17 points, each code | s11_max_db, k_min, mu_min and each code's |
 | settle | 1 us supply ramp, then en low for 1 us | settle_us, idd_ma, en_settle_us, en_idd_ma |
 | offset | end of a 4 us supply-ramp transient | if_offset_mv, idd_ma |
+| pins | operating point, then a 30 ns transient with a -15 dBm tone and the LO running | esd_least_ff and each pin's ESD capacitance, rf_in_esd_peak_na, rf_in_esd_forward_v |
 
 ## Real-number model
 
@@ -280,6 +299,7 @@ and the receiver wakes up after the supply and after en.
 | `make corners` | every bench at the four corners, schematic |
 | `make mc VDD=1.08` | the offset bench over 40 fixed-seed mismatch samples at tt, schematic |
 | `make layout drc lvs pex` | draws the core, then runs the sign-off's drc (and `layout/latchup.py`), lvs and pex checks, and writes `build/extracted/core.spice` |
+| `make extraction` | draws the core, takes Magic's netlist into `build/magic/core.spice` and merges its fingers into `build/merged/core.spice` |
 | `make picture` | writes `doc/layout.png` |
 | `make op-table` | writes `doc/operating_point.md` |
 | `make model` | the model bench at tt, extracted core |
