@@ -211,3 +211,13 @@ Fit that ignored the cubic's hold
    The fit now solves the held cubic through both levels. With this fix and
    the follower's common mode, the model's P1dB lies 0.4 to 4.6 dB below the
    transistors', where it lay 0.7 to 1.8 dB above them before.
+
+Input P1dB lost with the retune
+   The retune for the kit's rf devices and the ESD raised the small-signal
+   gain at -45 dBm at tt from 20.41 to 22.83 dB, and the mixer and followers
+   now see that much more swing for the same input. The transistor sweep on
+   the merged netlist puts the input P1dB at -30.92 dBm at tt and -33.14 dBm
+   at ss_hot, against -27.49 and -29.34 dBm before, and the model's P1dB
+   fell with it. The LNA's gain is what the match and the noise figure ask
+   for, so the row stays open in ``signoff/pending`` until the large-signal
+   path is built.
