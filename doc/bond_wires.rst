@@ -13,8 +13,36 @@ the four supply pins and none on vss, which is taken as downbonded to the
 exposed pad. Each run with bond wires is ``signoff sim
 signoff/frontend.toml BENCH --corner tt --at lbond=1e-9``, outside CI, with
 ``lbond`` the inductance of ``supply_bonds`` in ``benches/board.sp``. The
-first row is the sign-off run of CI, with no bond wire. K is the least over
-the four current codes, and gain and S11 are at ib = 10.
+first row is the sign-off run of the CI run of commit 21420db, with no bond
+wire, and the second was run at the same commit on the merged netlist with
+the pads and their ESD. K is the least over the four current codes, and gain
+and S11 are at ib = 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling
+     - Bond wires
+     - K
+     - S11 (dB)
+     - Conversion gain (dB)
+   * - MOS, as drawn in the schematic
+     - none
+     - 2.54
+     - -23.08
+     - 22.87
+   * - MOS, as drawn in the schematic
+     - 1 nH
+     - 2.55
+     - -18.39
+     - 22.25
+
+The decoupling was chosen before the fingers of the extracted core were
+merged and before the pads and ESD were added, on Magic's per-finger netlist
+with a 9.1 nH Lg and a 150 fF stand-in at rf_in. With 1 nH bond wires that
+netlist gave the following, the last two rows on copies of the project with
+``circuits/decoupling.sp`` replaced or its two instances removed. These runs
+were not repeated on the merged netlist.
 
 .. list-table::
    :header-rows: 1
@@ -45,9 +73,7 @@ the four current codes, and gain and S11 are at ib = 10.
      - -15.60
      - 6.61
 
-The last two rows were run on copies of the project with
-``circuits/decoupling.sp`` replaced or its two instances removed. Without
-decoupling the bond wire resonates with the 4 pF MIM at the cascode gate
-near 2.5 GHz, in band. The damped MIMs remove that resonance but leave about
-8 ohm on the supply node at 2.44 GHz, which costs the LNA 4.6 dB
+Without decoupling the bond wire resonates with the 4 pF MIM at the cascode
+gate near 2.5 GHz, in band. The damped MIMs remove that resonance but leave
+about 8 ohm on the supply node at 2.44 GHz, which costs the LNA 4.6 dB
 (``doc/failures.rst``).

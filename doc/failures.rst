@@ -44,6 +44,13 @@ Area lost from the lvs report
    without the lvs figures, so the datasheet stopped on a clean clone. The
    datasheet now runs its own lvs check into ``build/signoff/core.lvs``.
 
+Layout hash lost to a redraw
+   Once ``make pex`` drew the core again through ``make extraction``, the
+   ``make codes`` that follows a CI run redrew ``build/layout/core.gds``, and
+   the datasheet found the layout changed since the sign-off run. Only the
+   GDS timestamps had changed. The layout scripts now write no timestamps,
+   so a redraw of the same layout keeps its bytes.
+
 ESD current read with its charge current
    The first pins bench read a peak of 174 uA in the ESD diodes of rf_in at
    -15 dBm at tt, which would have meant that they conduct. A diode's ``id``

@@ -136,5 +136,9 @@ def pins(cell):
 def write(cell, path=None):
     path = Path(path) if path else BUILD / f"{cell.name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
-    cell.layout().write(str(path))
+    # Without timestamps a redrawn layout keeps its bytes, and with them the
+    # hash that a sign-off run recorded for it.
+    options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    cell.layout().write(str(path), options)
     return path

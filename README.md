@@ -32,89 +32,113 @@ and temperature.
 ## Results
 
 Every figure below was made by one `bash .ci/run` on a clean clone of commit
-e62ed8a, which runs `signoff run` on `signoff/core.toml` and
+21420db, which runs `signoff run` on `signoff/core.toml` and
 `signoff/frontend.toml`. `doc/datasheet.md`, written by `make datasheet` from
-that run, holds the cascade budget, the four LNA current codes, the area and
-the plots. The
-core (LNA devices, Gilbert cell and bias mirrors) is simulated as the netlist
-that the sign-off extracts from `build/layout/core.gds`, capacitance only.
-The bias block, the IF followers, the decoupling and the inductors are
-schematic, with estimated wire loads. The corners are tt at 1.2 V and 27 C,
-ss at 1.08 V with wcs passives at 85 C and -20 C, and ff at 1.32 V and -20 C
-with bcs passives. Gain, NF, S11 and power are at ib = 10.
+that run, holds every figure at every corner, the cascade budget, the four
+LNA current codes, the area and the plots. The core (LNA devices, Gilbert cell
+and bias mirrors) is simulated as the project's own extraction of
+`build/layout/core.gds`, capacitance only, with the fingers of each device
+merged back into the kit's multi-finger device (see Layout). The bias block,
+the IF followers, the decoupling, the inductors and the pads with their ESD
+devices are schematic, with estimated wire loads. The corners are tt at 1.2 V
+and 27 C, ss at 1.08 V with wcs passives at 85 C and -20 C, and ff at 1.32 V
+and -20 C with bcs passives. Gain, NF, S11 and power are at ib = 10.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| conversion gain at tt | at least 14 dB | 20.43 dB | tt | extracted core, conv bench |
-| conversion gain | at least 14 dB | 17.07 dB | ss_cold | extracted core, conv bench |
-| LNA NF at 2.44 GHz | at most 4.0 dB | 1.58 dB | ss_hot | extracted core, noise bench |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -17.47 dB | ss_cold | extracted core, sparam bench |
-| S11 of the core configuration | at most -7 dB | -17.47 dB | ss_cold | extracted core, sparam bench of `signoff/core.toml` |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 5.18 | ss_cold | extracted core, sparam bench |
+| conversion gain at tt | at least 14 dB | 22.87 dB | tt | extracted core, conv bench |
+| conversion gain | at least 14 dB | 19.97 dB | ss_cold | extracted core, conv bench |
+| LNA NF at 2.44 GHz | at most 4.0 dB | 1.92 dB | ss_hot | extracted core, noise bench |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -14.50 dB | ff_cold | extracted core, sparam bench |
+| S11 of the core configuration | at most -7 dB | -14.50 dB | ff_cold | extracted core, sparam bench of `signoff/core.toml` |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.54 | tt | extracted core, sparam bench |
 | bias settling after the ramp | at most 2 us | 0.86 us | ss_cold | extracted core, settle bench |
-| supply current 2 us after the ramp | at least 1 mA | 3.07 mA | ss_cold | extracted core, settle bench |
-| IF offset sigma, 40 samples at 1.08 V | at most 15 mV | 3.97 mV | tt | extracted core, offset bench |
-| supply power | at most 9 mW | 6.28 mW | tt | extracted core, conv bench |
-| model gain agreement | at most 1 dB | 0.09 dB | ss_hot | model against the extracted core, model bench |
-| input P1dB (stretch) | at least -28 dBm | -33.94 dBm, unmet | ss_hot | model, model bench |
-| LNA NF at tt (stretch) | at most 3.0 dB | 1.32 dB | tt | extracted core, noise bench |
+| supply current 2 us after the ramp | at least 1 mA | 3.10 mA | ss_cold | extracted core, settle bench |
+| IF offset sigma, 40 samples at 1.08 V | at most 15 mV | 8.06 mV | tt | extracted core, offset bench |
+| supply power | at most 9 mW | 6.35 mW | tt | extracted core, conv bench |
+| model gain agreement | at most 1 dB | 0.33 dB | ss_hot | model against the extracted core, model bench |
+| input P1dB (stretch) | at least -28 dBm | -39.32 dBm, unmet | ss_hot | model, model bench |
+| LNA NF at tt (stretch) | at most 3.0 dB | 1.66 dB | tt | extracted core, noise bench |
 | bias settling after en rises | at most 2 us | 1.12 us | ss_cold | extracted core, settle bench |
-| supply current 2 us after en rises | at least 1 mA | 3.07 mA | ss_cold | extracted core, settle bench |
-| Edwards-Sinsky mu, 0.1 to 10 GHz, all codes | above 1 | 1.0002 | ss_cold | extracted core, sparam bench |
-| supply current of every offset sample | at least 1 mA | 4.26 mA | tt, sample 23 | extracted core, offset bench |
-| conversion gain of the model | at least 14 dB | 17.11 dB | ss_cold | model, model bench |
-| matrix size of the model's chain run | at least 1,500 | 2,107 | every corner | extracted core, model bench |
+| supply current 2 us after en rises | at least 1 mA | 3.10 mA | ss_cold | extracted core, settle bench |
+| Edwards-Sinsky mu, 0.1 to 10 GHz, all codes | above 1 | 1.0002 | ss_hot | extracted core, sparam bench |
+| supply current of every offset sample | at least 1 mA | 4.28 mA | tt, sample 17 | extracted core, offset bench |
+| conversion gain of the model | at least 14 dB | 20.07 dB | ss_cold | model, model bench |
+| matrix size of the model's chain run | at least 740 | 782 | every corner | extracted core, model bench |
+| least ESD capacitance of a signal pin | at least 20 fF | 49.5 fF | ff_cold | pins bench |
+| ESD junction current at rf_in, -15 dBm | at most 1 nA | 0.099 nA | ss_hot | extracted core, pins bench |
+| LO leakage out of rf_in | at most -60 dBm | -116.96 dBm | tt | extracted core, conv bench |
+| IF common mode with the LO running (stretch) | at least 0.3 V | 0.319 V | ss_hot | extracted core, conv bench |
 
-The last six rows are the project's own. The model's gain row holds the
+The last ten rows are the project's own. The model's gain row holds the
 model's own gain to the specification's 14 dB at ss_cold alone, the corner
 of least margin, so that the fault aimed at it reruns one model bench and not
 four. The matrix-size row fails a chain run on the schematic core, which has
-648 equations. mu stays just above 1 because port 2
-of the sparam bench sees Ld almost as a short at low frequency through its
-5 kohm reference, so |S22| is close to 1. K is the meaningful margin there.
-The specification sets K on the schematic. It is judged here on the extracted
-core, the harder case, and `make corners` prints the schematic figure.
-The sign-off's note on the stretch NF row calls it met on the schematic,
-although the same run lists only the bias block and the IF followers as
-simulated without a layout.
+698 equations against 782 with the merged extracted core. The ESD
+capacitance row fails a signal pin left without its diodes. The rf_in row
+reads the diodes' junction current alone, without the current of their
+junction capacitance. The IF common-mode row is a stretch row because the
+followers' sinks need about 0.15 V above their saturation voltage, and the
+rectified Gm current of a large tone pulls the mix nodes down further.
+
+mu stays just above 1 because port 2 of the sparam bench sees Ld almost as a
+short at low frequency through its 5 kohm reference, so |S22| is close to 1.
+K is the meaningful margin there. The specification sets K on the schematic.
+It is judged here on the extracted core, the harder case, and `make corners`
+prints the schematic figure. The sign-off's note on the stretch NF row calls
+it met on the schematic, although the same run lists only the bias block and
+the IF followers as simulated without a layout.
+
+The retune for the kit's rf devices and the ESD aimed at a worst gain of at
+least 16.5 dB, a worst LNA NF of at most 3.0 dB, a worst S11 of at most
+-12 dB and a supply power of at most 7.5 mW at tt, and the run above holds all
+four. The match moved most. With the fingers merged, the 150 fF stand-in at
+rf_in replaced by the pad and the kit's diodes, and the first cut's 9.1 nH Lg
+and 2.15 nH Ls, the worst in-band S11 at tt read -8.07 dB. Lg is now 11 nH on
+the board and Ls 1.55 nH, chosen from a sweep of both at the four corners
+(`doc/failures.rst`, Match lost with the kit's rf devices and the ESD). The
+offset sigma rose from 3.97 to 8.06 mV, toward the schematic's, because the
+kit's per-instance mismatch now draws once for each 15-finger device instead
+of once for each finger. `make mc VDD=1.08` on the schematic gives 6.92 mV
+from its own 40 draws.
 
 The noise bench also prints the receiver's noise figure as a Friis estimate,
-1.57 dB at tt on the extracted core. ngspice has no periodic noise analysis,
+1.77 dB at tt on the extracted core. ngspice has no periodic noise analysis,
 so the bench holds the quad in one state by tying its gates 0.3 V either side
 of lo_cm, and the mixer's share of the held chain is scaled by (pi/2)^2.
-Image noise is not counted. The held chain passes 3.8 dB less than the LNA
-alone at tt, because the 1 pF IF capacitors shunt the mix nodes at the RF,
-and the measurement refuses a hold that passes more than 20 dB less.
+Image noise is not counted. The held chain passes 3.2 dB less than the LNA
+alone at tt, because the 1 pF IF capacitors shunt the mix nodes at the RF, and the
+measurement refuses a hold that passes more than 20 dB less.
 
-Against the schematic of the same circuits at tt (21.42 dB from `scripts/sim
-conv tt`, and an NF of 1.95 dB from `scripts/sim noise tt`), the extracted
-core loses 1.0 dB of conversion gain and its LNA NF is lower (1.32 dB),
-because the sign-off simulates the rf
-transistor finger by finger with less gate resistance. The margins aimed at for the extracted core (a worst gain of
-at least 16.5 dB, a worst NF of at most 3.0 dB and a worst S11 of at most
--12 dB) held without retuning.
+Against the schematic of the same circuits at tt (22.40 dB from `scripts/sim
+conv tt`, and an LNA NF of 1.96 dB from `scripts/sim noise tt`, both run at
+commit 6296afc), the extracted core reads 0.47 dB more gain and a lower LNA
+NF (1.66 dB). The schematic's devices carry the kit's pre-layout estimate of
+fringe and overlap capacitance (`pre_layout=1`), which the extracted devices
+leave out in favour of the extracted wires.
 
-The model's gain at -55 dBm lies within 0.04 to 0.09 dB of the transistors'
-at each corner. The stretch P1dB row is taken from the model, as the
-specification asks, and it is unmet: the model gives -30.29 dBm at tt and
--33.94 dBm at ss_hot, and meets -28 dBm only at ss_cold and ff_cold. The
-transistors' own sweep (`make p1db-sweep`, `doc/p1db_sweep.md`) puts the
-input P1dB at -27.49 dBm at tt, -29.34 dBm at ss_hot, -24.25 dBm at ss_cold
-and -26.87 dBm at ff_cold, so on transistors too the stretch row is missed
-at ss_hot. The model reads 0.44 to 4.60 dB below the transistors, because
-one cubic a block through -45 and -22 dBm spreads over the whole range a
-compression that the transistors show as a sharp knee.
+The model's gain at -55 dBm lies within 0.07 to 0.33 dB of the transistors' at each
+corner. The stretch P1dB row is taken from the model, as the specification
+asks, and it is unmet at every corner (the table under Real-number model).
+The transistors' own sweep (`make p1db-sweep` at tt and ss_hot,
+`doc/p1db_sweep.md`) puts the input P1dB at -30.92 dBm at tt and -33.14 dBm
+at ss_hot, so on transistors too the row is missed. The retune raised the
+small-signal gain at tt by 2.4 dB, and the mixer and followers compress that
+much earlier (`doc/failures.rst`, Input P1dB lost with the retune).
 
 The planted fault that removes the start-up device fails the start-up row at
 ss_cold (0.13 mA), where the loop stays in its zero-current state. The
 planted model fault, a decimal point slipped in the width of the bias output
 that feeds the mixer (`tests/faults/mixer_mirror_width.patch`), takes the
-model's gain at ss_cold to 1.85 dB and fails the model's own gain row. The
-planted layout fault, a via stack left out of the ls path, fails lvs.
-Every bench but the offset run was also run once at the crossing corners
-that the ranges allow, on the extracted core, and no row was missed there (`doc/crossings.rst`).
-With 1 nH of bond wire on each supply pin the conversion gain at tt is
-20.28 dB, S11 -19.95 dB and K 4.83 (`doc/bond_wires.rst`).
+model's gain at ss_cold to 4.36 dB and fails the model's own gain row.
+The planted layout fault, a via stack left out of the ls path, fails lvs.
+Every bench but the offset and pins runs was also run once at the crossing
+corners that the ranges allow, on the merged extracted core at commit
+21420db (`doc/crossings.rst`). No row of the specification was missed there.
+The IF common mode, a stretch row of the project's own, falls to 0.279 V at
+ss_hot_bcs, where the constant-gm reference gives the mixer loads their
+largest drop. With 1 nH of bond wire on each supply pin the conversion gain
+at tt is 22.25 dB, S11 -18.39 dB and K 2.55 (`doc/bond_wires.rst`).
 
 ## Layout
 
@@ -142,7 +166,7 @@ The LO and mix lines are not exact mirror images. The LO gate lines run as an
 equal-length pair from the quad to their caps, and the vss wall beside the
 lo_p cap gives lo_gate_p 16.8 fF to vss against 14.7 fF for lo_gate_n (the
 Gilbert cell's own extraction). The two load strings reach mix_p and mix_n
-on Metal2 and Metal3 lanes. The LO feedthrough at tt is -59.5 dB.
+on Metal2 and Metal3 lanes. The LO feedthrough at tt is -60.56 dB.
 
 Magic extracts one device a gate finger, and the kit's rf transistor adds
 its fixed 40 ohm gate resistance to every device, so fifteen single-finger
@@ -270,20 +294,21 @@ Then it compiles the model with the fitted parameters, runs it at -55 dBm
 and from -45 to -10 dBm in 1 dB steps, and prints the model's gain, the
 transistors' gain, gain_error_db and ip1db_dbm. No parameter comes from the
 conv run. The bench also prints chain_circuit_equations, the size of the
-chain run's matrix, which is about 2,100 with the extracted core and 648 with
-the schematic core, and a row of the project's own holds it at 1,500 or
+chain run's matrix, which is 782 with the merged extracted core and 698
+with the schematic core, and a row of the project's own holds it at 740 or
 more. Every block run must also show in its log that ngspice ignored the
 copy of core in `frontend.sp`. Each run folder holds `model.json` with the figures, the
 block figures, the parameters and the model's gain curve.
 
-The CI run of e62ed8a gave, with the transistors' P1dB from the sweep:
+The CI run of 21420db gave, with the transistors' P1dB from the sweep of
+`make p1db-sweep` at tt and ss_hot:
 
 | corner | model gain | transistor gain | gain_error_db | model P1dB | transistor P1dB |
 |---|---|---|---|---|---|
-| tt | 20.49 dB | 20.43 dB | 0.06 | -30.29 dBm | -27.49 dBm |
-| ss_hot | 19.63 dB | 19.55 dB | 0.09 | -33.94 dBm | -29.34 dBm |
-| ss_cold | 17.11 dB | 17.07 dB | 0.04 | -27.01 dBm | -24.25 dBm |
-| ff_cold | 20.69 dB | 20.64 dB | 0.05 | -27.31 dBm | -26.87 dBm |
+| tt | 23.00 dB | 22.87 dB | 0.14 | -35.25 dBm | -30.92 dBm |
+| ss_hot | 23.07 dB | 22.74 dB | 0.33 | -39.32 dBm | -33.14 dBm |
+| ss_cold | 20.07 dB | 19.97 dB | 0.10 | -34.03 dBm | not run |
+| ff_cold | 22.03 dB | 21.96 dB | 0.07 | -31.12 dBm | not run |
 
 `tests/model/run.sh` (`make model-test`) checks the model in Icarus: a tone
 of known amplitude through known parameters gives the known IF amplitude,
@@ -321,9 +346,9 @@ KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
 `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest, and klayout with
 psutil for the layout scripts, pinned in `requirements.txt`), and Icarus
 Verilog for the model. A whole CI run, `bash .ci/run` on a clean clone with
-8 cores and an empty HOME, took 20 min 47 s of wall time, against an aim of
+8 cores and an empty HOME, took 10 min 16 s of wall time, against an aim of
 30 minutes. The CI log lists the run time of every bench at every corner. The
-model bench is the longest, 489 to 499 s a corner, against about 210 s for
+model bench is the longest, 222 to 235 s a corner, against 78 to 89 s for
 the extracted conv bench, and the model fault reruns it once at ss_cold.
 
 ## Sign-off
@@ -334,25 +359,29 @@ listed in the configurations. Its last line is the verdict, and only SIGNOFF
 PASS is signed off. `signoff/core.toml` (kind analog) checks the drawn core
 with drc, lvs and pex, holds S11 on it, and plants the layout fault.
 `signoff/frontend.toml` (kind models) simulates every locked row with the
-extracted core. Rows not met yet and parts of the specification not built
-yet stand in `signoff/pending` with their reasons, and `.ci/run` prints that
-list. While they stand, the verdict of `signoff/frontend.toml` is SIGNOFF
-OPEN at best. Two rows of the project's own stand there now: the `tool:`
-row for the kit's LU.b, which says what the kit's rule misses and names the
-script that stands in for it, and the stretch P1dB row, unmet from the model
-with its best figures. The CI run above gave SIGNOFF PASS for both
-configurations.
+merged extracted core. Rows not met yet and parts of the specification not
+built yet stand in `signoff/pending` with their reasons, and `.ci/run` prints
+that list. A failed check whose item stands there gives SIGNOFF OPEN, never
+PASS. Two rows of the project's own stand there now: the `tool:` row for the
+kit's LU.b, which says what the kit's rule misses and names the script that
+stands in for it, and the stretch P1dB row, unmet from the model and on
+transistors with its best figures. A stretch row prints a note and does not
+fail the run, so the CI run above gave SIGNOFF PASS for both configurations.
 
 ## What is not done yet
 
-The bias block and the IF followers are not drawn, so their figures are
-schematic with estimated wire loads, and the datasheet estimates their area
-from their devices. The stretch row for the input P1dB is taken from the model
-as the specification asks, and is unmet there (-33.94 dBm at ss_hot). The
-model's P1dB is 0.44 to 4.60 dB below the transistors' (`doc/p1db_sweep.md`),
+The bias block, the IF followers and the pads are not drawn, so their figures
+are schematic with estimated wire loads, and the datasheet estimates the area
+of the first two from their devices. The stretch row for the input P1dB is
+taken from the model as the specification asks, and is unmet there at every
+corner (-39.32 dBm at ss_hot). On transistors it is missed at tt
+(-30.92 dBm) and ss_hot (-33.14 dBm), the two corners swept on the merged
+netlist. The model's P1dB lies 4.3 to 6.2 dB below the transistors' there,
 because one cubic a block through -45 and -22 dBm does not follow the sharp
-knee of the transistor curve. On transistors the stretch P1dB is missed at
-ss_hot (-29.34 dBm) and met at the other three corners.
+knee of the transistor curve. The IF common mode with the LO running meets
+its stretch row at the four corners of the sign-off and misses it at the
+ss_hot_bcs crossing (0.279 V). The bond-wire comparison of other decoupling
+was run on the per-finger netlist before the retune, and was not repeated.
 
 Design failures met so far, each with its cause and fix, are in
 `doc/failures.rst`, and the design review of the plan is in
