@@ -14,37 +14,41 @@ The gains are the model bench's block figures, voltage gains in dB. The LNA's is
 
 | block | gain (dB) | added noise factor | gain to its output (dB) | NF at its output (dB) |
 |---|---|---|---|---|
-| LNA | 14.77 | 0.354 | 14.77 | 1.32 |
-| mixer | 7.21 | 0.080 | 21.98 | 1.57 |
-| IF followers | -1.49 | 0, taken as negligible | 20.49 | 1.57 |
-| chain | 20.49 | 0.434 |  | 1.57 |
+| LNA | 17.09 | 0.464 | 17.09 | 1.66 |
+| mixer | 7.37 | 0.040 | 24.47 | 1.77 |
+| IF followers | -1.45 | 0, taken as negligible | 23.02 | 1.77 |
+| chain | 23.02 | 0.504 |  | 1.77 |
 
-The blocks' gains add up to 20.49 dB, against 20.49 dB for the model's conversion gain and 20.43 dB for the transistors' (the conv bench at tt). The held chain passes 3.8 dB less from the source than the LNA alone, because the 1 pF IF capacitors shunt the mix nodes at the RF. The model figures are from build/signoff/frontend/spec/model/tt/model.json.
+The blocks' gains add up to 23.02 dB, against 23.00 dB for the model's conversion gain and 22.87 dB for the transistors' (the conv bench at tt). The held chain passes 3.2 dB less from the source than the LNA alone, because the 1 pF IF capacitors shunt the mix nodes at the RF. The model figures are from build/signoff/frontend/spec/model/tt/model.json.
 
 ## Results
 
-Every row of the specification, as the sign-off of signoff/frontend.toml in build/signoff/frontend judged it. The datasheet was written at commit c16284d from a clean work tree. The run in build/signoff/frontend gave SIGNOFF PASS, and all 18 inputs it hashed equal the work tree.
+Every row of the specification, as the sign-off of signoff/frontend.toml in build/signoff/frontend judged it. The datasheet was written at commit c48d246 from a clean work tree. The run in build/signoff/frontend gave SIGNOFF PASS, and all 20 inputs it hashed equal the work tree.
 
 | row | limit | worst | where | status | source |
 |---|---|---|---|---|---|
-| input pin voltage to differential IF voltage at a 10 MHz IF, FFT over 100 ns after 150 ns of settling | at least 14 dB | 20.426 dB | tt | met on the schematic | extracted core, conv bench |
-| input pin voltage to differential IF voltage at a 10 MHz IF, FFT over 100 ns after 150 ns of settling, extracted core | at least 14 dB | 17.068 dB | ss_cold | met on the schematic | extracted core, conv bench |
-| LNA noise figure at 2.44 GHz loaded by the mixer, from .noise, extracted core | at most 4 dB | 1.5828 dB | ss_hot | met on the schematic | extracted core, noise bench |
-| largest S11 from 2.40 to 2.48 GHz, extracted core | at most -7 dB | -17.47 dB | ss_cold | met on the schematic | extracted core, sparam bench |
-| least Rollett K of the LNA from 0.1 to 10 GHz, from .sp | at least 1 | 5.1778 | ss_cold | met on the schematic | extracted core, sparam bench |
-| after a 1 us supply ramp, time from the supply reaching 1.08 V until every bias current stays within 1% of its final value | at most 2 us | 0.86498 us | ss_cold | met on the schematic | extracted core, settle bench |
-| supply current 2 us after the supply reaches 1.08 V; a reference left in its zero-current state draws microamperes | at least 1 mA | 3.075 mA | ss_cold | met on the schematic | extracted core, settle bench |
-| sigma of the IF differential DC offset over 40 fixed-seed mismatch samples of the operating point, without trim | at most 15 mV | 3.9691 mV | tt vdd=1.08, sigma of 40 samples | met on the schematic | extracted core, offset bench |
-| mean power drawn from the core supply over the conversion-gain window, LO running | at most 9 mW | 6.2754 mW | tt | met on the schematic | extracted core, conv bench |
-| distance of the real-number model's conversion gain from the transistors', parameters from block runs at the same corner | at most 1 dB | 0.088781 dB | ss_hot | met on the schematic | model, model bench |
-| input 1 dB compression point, from the real-number model | at least -28 dBm | -33.941 dBm | ss_hot | missed on the schematic (stretch) | model, model bench |
-| LNA noise figure at 2.44 GHz at typical, extracted core | at most 3 dB | 1.3175 dB | tt | met on the schematic (stretch) | extracted core, noise bench |
-| time from en rising, with the supply settled, until every bias current stays within 1% of its final value | at most 2 us | 1.1195 us | ss_cold | met on the schematic | extracted core, settle bench |
-| supply current 2 us after en rises with the supply settled; a reference left in its zero-current state draws microamperes | at least 1 mA | 3.0749 mA | ss_cold | met on the schematic | extracted core, settle bench |
-| least Edwards-Sinsky mu of the LNA from 0.1 to 10 GHz over the four current codes, from .sp | at least 1 | 1.0002 | ss_cold | met on the schematic | extracted core, sparam bench |
-| supply current of every offset sample, so that a sample left in the reference's zero-current state fails | at least 1 mA | 4.2644 mA | tt vdd=1.08 sample 23 | met on the schematic | extracted core, offset bench |
-| conversion gain of the real-number model at -55 dBm, parameters from block runs at the same corner | at least 14 dB | 17.107 dB | ss_cold | met on the schematic | model, model bench |
-| matrix size of the model bench's chain run, about 2,100 with the extracted core and 648 with the schematic core, so that a chain run on the schematic core fails | at least 1500 | 2107 | tt | met on the schematic | model, model bench |
+| input pin voltage to differential IF voltage at a 10 MHz IF, FFT over 100 ns after 150 ns of settling | at least 14 dB | 22.866 dB | tt | met on the schematic | extracted core, conv bench |
+| input pin voltage to differential IF voltage at a 10 MHz IF, FFT over 100 ns after 150 ns of settling, extracted core | at least 14 dB | 19.974 dB | ss_cold | met on the schematic | extracted core, conv bench |
+| LNA noise figure at 2.44 GHz loaded by the mixer, from .noise, extracted core | at most 4 dB | 1.9224 dB | ss_hot | met on the schematic | extracted core, noise bench |
+| largest S11 from 2.40 to 2.48 GHz, extracted core | at most -7 dB | -14.504 dB | ff_cold | met on the schematic | extracted core, sparam bench |
+| least Rollett K of the LNA from 0.1 to 10 GHz, from .sp | at least 1 | 2.544 | tt | met on the schematic | extracted core, sparam bench |
+| after a 1 us supply ramp, time from the supply reaching 1.08 V until every bias current stays within 1% of its final value | at most 2 us | 0.86424 us | ss_cold | met on the schematic | extracted core, settle bench |
+| supply current 2 us after the supply reaches 1.08 V; a reference left in its zero-current state draws microamperes | at least 1 mA | 3.1006 mA | ss_cold | met on the schematic | extracted core, settle bench |
+| sigma of the IF differential DC offset over 40 fixed-seed mismatch samples of the operating point, without trim | at most 15 mV | 8.0585 mV | tt vdd=1.08, sigma of 40 samples | met on the schematic | extracted core, offset bench |
+| mean power drawn from the core supply over the conversion-gain window, LO running | at most 9 mW | 6.3498 mW | tt | met on the schematic | extracted core, conv bench |
+| distance of the real-number model's conversion gain from the transistors', parameters from block runs at the same corner | at most 1 dB | 0.33087 dB | ss_hot | met on the schematic | model, model bench |
+| input 1 dB compression point, from the real-number model | at least -28 dBm | -39.322 dBm | ss_hot | missed on the schematic (stretch) | model, model bench |
+| LNA noise figure at 2.44 GHz at typical, extracted core | at most 3 dB | 1.6558 dB | tt | met on the schematic (stretch) | extracted core, noise bench |
+| time from en rising, with the supply settled, until every bias current stays within 1% of its final value | at most 2 us | 1.1189 us | ss_cold | met on the schematic | extracted core, settle bench |
+| supply current 2 us after en rises with the supply settled; a reference left in its zero-current state draws microamperes | at least 1 mA | 3.1004 mA | ss_cold | met on the schematic | extracted core, settle bench |
+| least Edwards-Sinsky mu of the LNA from 0.1 to 10 GHz over the four current codes, from .sp | at least 1 | 1.0002 | ss_hot | met on the schematic | extracted core, sparam bench |
+| supply current of every offset sample, so that a sample left in the reference's zero-current state fails | at least 1 mA | 4.2771 mA | tt vdd=1.08 sample 17 | met on the schematic | extracted core, offset bench |
+| conversion gain of the real-number model at -55 dBm, parameters from block runs at the same corner | at least 14 dB | 20.072 dB | ss_cold | met on the schematic | model, model bench |
+| matrix size of the model bench's chain run, 782 with the merged extracted core and 698 with the schematic core, so that a chain run on the schematic core fails | at least 740 | 782 | tt | met on the schematic | model, model bench |
+| least junction capacitance of the two esd diodes of any signal pin at the operating point, so that a pin without its esd fails | at least 20 fF | 49.518 fF | ff_cold | met on the schematic | extracted core, pins bench |
+| peak junction current of either esd diode of rf_in with a -15 dBm tone and the lo running, capacitive current taken off | at most 1 nA | 0.098644 nA | ss_hot | met on the schematic | extracted core, pins bench |
+| lo power that leaks out of rf_in through lg into the 50 ohm source, from the conv run | at most -60 dBm | -116.96 dBm | tt | met on the schematic | extracted core, conv bench |
+| common mode of if_p and if_n with the lo running, over the window of the conversion gain; the followers' sinks need about 0.15 V above their vdsat | at least 0.3 V | 0.31875 V | ss_hot | met on the schematic (stretch) | extracted core, conv bench |
 
 The sign-off's netlist column reads schematic, and its status reads met on the schematic, wherever a deck holds a cell without a layout. In build/signoff/frontend those cells are bias and ifbuf, and core ran as the netlist extracted from its layout, which the source column names.
 
@@ -54,10 +58,11 @@ The sign-off's notes on the rows:
 - bias, ifbuf: simulated from the SPICE netlist, with no layout extracted
 - if_offset: the specification sets the mismatch run at typical process and 1.08 V
 - supply_power: the specification bounds supply power at the typical corner only
-- stretch row ip1db, missed on the schematic: -33.9412 dBm (at least -28) at ss_hot; 4 values from -33.941 to -27.007, 2 outside
-- stretch row lna_nf_typical, met on the schematic: 1.31746 dB (at most 3) at tt
+- stretch row ip1db, missed on the schematic: -39.322 dBm (at least -28) at ss_hot; 4 values from -39.322 to -31.119, 4 outside
+- stretch row lna_nf_typical, met on the schematic: 1.6558 dB (at most 3) at tt
 - offset_sample_alive: taken on the samples of the offset run, which the specification sets at typical process and 1.08 V
 - model_gain_floor: the model's own gain is held to the specification's 14 dB at the corner of least transistor margin alone, so that the fault aimed at it reruns one model bench and not four
+- stretch row if_common_mode, met on the schematic: 0.318752 V (at least 0.3) at ss_hot; 4 values from 0.31875 to 0.65915
 - the project's own commands, whose figures are taken as printed: model
 
 ## Ports
@@ -74,16 +79,27 @@ The pins of the cotton_rx subcircuit, in its order.
 | vdd_lna, vdd_mix, vdd_if, vdd_bias | supply | the one 1.2 V core supply, bonded to four pins so that each block's current can be measured |
 | vss | supply | ground |
 
+### IF common mode and LO leakage
+
+The table gives the common mode of the IF pins with the LO running, and the LO power that leaks back out of rf_in through the board's 11 nH Lg into the 50 ohm source. The figures are the conv bench's at each corner, read from build/signoff/frontend/spec/values.csv of the sign-off run that this datasheet is built from. The common mode is the mean of if_p and if_n from 150 to 250 ns, the window of the conversion gain. The leakage is the power at the LO frequency in the source's 50 ohm.
+
+| corner | IF common mode (V) | LO leakage into the source (dBm) |
+|---|---|---|
+| tt | 0.495 | -117.0 |
+| ss_hot | 0.319 | -118.0 |
+| ss_cold | 0.409 | -119.7 |
+| ff_cold | 0.659 | -117.4 |
+
 ## LNA current codes
 
 Each code at tt on the extracted core. The conversion gain, noise figures and supply power are from make codes in build/codes, and S11 and K from the sparam bench of the sign-off run. The LNA current is given as a share of its nominal value at ib = 10.
 
 | ib1 ib0 | LNA current | conversion gain (dB) | LNA NF (dB) | chain NF, Friis (dB) | S11, 2.40 to 2.48 GHz (dB) | K, 0.1 to 10 GHz | supply power (mW) |
 |---|---|---|---|---|---|---|---|
-| 00 | 50% | 18.32 | 1.65 | 2.00 | -17.15 | 5.73 | 4.99 |
-| 01 | 75% | 19.63 | 1.44 | 1.73 | -22.86 | 5.81 | 5.65 |
-| 10 | 100% | 20.43 | 1.32 | 1.57 | -22.66 | 5.95 | 6.28 |
-| 11 | 125% | 20.96 | 1.24 | 1.46 | -19.94 | 6.10 | 6.88 |
+| 00 | 50% | 20.41 | 1.92 | 2.09 | -16.02 | 3.45 | 5.02 |
+| 01 | 75% | 21.91 | 1.75 | 1.89 | -19.66 | 2.98 | 5.70 |
+| 10 | 100% | 22.87 | 1.66 | 1.77 | -23.08 | 2.72 | 6.35 |
+| 11 | 125% | 23.53 | 1.59 | 1.70 | -20.38 | 2.54 | 6.98 |
 
 ## Area
 
@@ -95,13 +111,13 @@ The core is drawn and the lvs check of signoff/core.toml gives its area. The oth
 | bias | 894 um2 of device outlines times 2.35 | 2,102 |
 | ifbuf | 251 um2 of device outlines times 2.35 | 591 |
 | decoupling, both supplies | device outlines | 13,923 |
-| Ls, 2.15 nH | 3 turns, 187 um outer and 118 um inner diameter | 34,805 |
+| Ls, 1.55 nH | 3 turns, 156 um outer and 87 um inner diameter | 24,207 |
 | Ld, 3.9 nH | 4 turns, 216 um outer and 123 um inner diameter | 46,536 |
-| total |  | 133,651 |
+| total |  | 123,052 |
 
 A device's outline is the kit cell's for its W, L and fingers. A MOS device spans its fingers and contacted diffusions along the gate and its finger width with the poly end caps across it, and a PMOS device adds the NWell enclosure. A resistor adds its contact heads and a MIM capacitor its bottom plate. The layout factor of 2.35 is the drawn core's area over the outlines of its own devices (15,178 um2), so it carries the spacing, guard rings and wiring of the drawn core into the bias block and the followers. The decoupling is counted at its outlines alone, because its long fingers tile in rows with little space between them.
 
-Each on-chip inductor is taken as an octagonal spiral of 10 um TopMetal2 at 2.1 um spacing, with the fewest turns that bring its inner diameter to at most two thirds of the outer one. Its size is solved from the current-sheet expression of Simple Accurate Expressions for Planar Spiral Inductances (Mohan, Hershenson, Boyd and Lee), and its area is the square round the outer turn, with no keep-out. Pads, the seal ring and the routes between the blocks are not counted.
+Each on-chip inductor is taken as an octagonal spiral of 10 um TopMetal2 at 2.1 um spacing, with the fewest turns that bring its inner diameter to at most two thirds of the outer one. Its size is solved from the current-sheet expression of Simple Accurate Expressions for Planar Spiral Inductances (Mohan, Hershenson, Boyd and Lee), and its area is the square round the outer turn, with no keep-out. The pads with their ESD diodes and supply clamps, the seal ring and the routes between the blocks are not counted.
 
 ## Figures
 
@@ -115,13 +131,13 @@ S11 at ib = 10 from the sparam bench of the sign-off run at tt, ss_hot, ss_cold 
 
 ![conversion gain against available input power](gain_compression.png)
 
-The model's curve at each corner that it ran, from its record. The transistors' points are the p1db sweep's in doc/p1db_sweep.csv, at ff_cold, ss_cold, ss_hot and tt. Their gain falls 1 dB below its value at the sweep's lowest level at -26.9 dBm at ff_cold, -24.2 dBm at ss_cold, -29.3 dBm at ss_hot and -27.5 dBm at tt. The model puts the input P1dB at -30.3 dBm at tt, -33.9 dBm at ss_hot, -27.0 dBm at ss_cold and -27.3 dBm at ff_cold.
+The model's curve at each corner that it ran, from its record. The transistors' points are the p1db sweep's in doc/p1db_sweep.csv, at ss_hot and tt. Their gain falls 1 dB below its value at the sweep's lowest level at -33.1 dBm at ss_hot and -30.9 dBm at tt. The model puts the input P1dB at -35.3 dBm at tt, -39.3 dBm at ss_hot, -34.0 dBm at ss_cold and -31.1 dBm at ff_cold.
 
 ### Noise figure
 
 ![noise figure against frequency](noise_figure.png)
 
-From the wide noise run of make codes at tt, ib = 10, on the extracted core, 1.94 to 2.94 GHz in 51 points. The chain's curve is the budget's held-quad Friis estimate, taken at each RF. The LNA's noise figure is least, 1.29 dB, at 2.34 GHz, and the chain's estimate is least, 1.53 dB, at 2.38 GHz.
+From the wide noise run of make codes at tt, ib = 10, on the extracted core, 1.94 to 2.94 GHz in 51 points. The chain's curve is the budget's held-quad Friis estimate, taken at each RF. The LNA's noise figure is least, 1.65 dB, at 2.48 GHz, and the chain's estimate is least, 1.77 dB, at 2.46 GHz.
 
 ### Layout
 
