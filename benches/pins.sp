@@ -35,7 +35,7 @@ option method=gear reltol=1e-4
 op
 let least_ff = 1e6
 foreach pin rf_in lo_p lo_n if_p if_n en ib1 ib0
-  let pin_ff = 1e15 * (@d.xdut.xperiphery.xesd_{$pin}_vdd.diodevdd_2kv[cd] + @d.xdut.xperiphery.xesd_{$pin}_vss.diodevss_2kv[cd])
+  let pin_ff = 1e15 * (@d.xdut.xperiphery.xpad_{$pin}.xesd_vdd.diodevdd_2kv[cd] + @d.xdut.xperiphery.xpad_{$pin}.xesd_vss.diodevss_2kv[cd])
   echo "esd_{$pin}_ff = $&pin_ff"
   if pin_ff < least_ff
     let least_ff = pin_ff
@@ -46,12 +46,12 @@ echo "esd_least_ff = $&least_ff"
 * conduction with the tone and the lo on
 * A diode's id in a transient includes its capacitive current, so capcur is
 * taken off to leave the junction current.
-save @d.xdut.xperiphery.xesd_rf_in_vdd.diodevdd_2kv[id] @d.xdut.xperiphery.xesd_rf_in_vss.diodevss_2kv[id]
-save @d.xdut.xperiphery.xesd_rf_in_vdd.diodevdd_2kv[capcur] @d.xdut.xperiphery.xesd_rf_in_vss.diodevss_2kv[capcur]
+save @d.xdut.xperiphery.xpad_rf_in.xesd_vdd.diodevdd_2kv[id] @d.xdut.xperiphery.xpad_rf_in.xesd_vss.diodevss_2kv[id]
+save @d.xdut.xperiphery.xpad_rf_in.xesd_vdd.diodevdd_2kv[capcur] @d.xdut.xperiphery.xpad_rf_in.xesd_vss.diodevss_2kv[capcur]
 save v(rf_in) v(vdd_lna)
 tran 5p 30n 0 5p
-let to_vdd = abs(@d.xdut.xperiphery.xesd_rf_in_vdd.diodevdd_2kv[id] - @d.xdut.xperiphery.xesd_rf_in_vdd.diodevdd_2kv[capcur])
-let to_vss = abs(@d.xdut.xperiphery.xesd_rf_in_vss.diodevss_2kv[id] - @d.xdut.xperiphery.xesd_rf_in_vss.diodevss_2kv[capcur])
+let to_vdd = abs(@d.xdut.xperiphery.xpad_rf_in.xesd_vdd.diodevdd_2kv[id] - @d.xdut.xperiphery.xpad_rf_in.xesd_vdd.diodevdd_2kv[capcur])
+let to_vss = abs(@d.xdut.xperiphery.xpad_rf_in.xesd_vss.diodevss_2kv[id] - @d.xdut.xperiphery.xpad_rf_in.xesd_vss.diodevss_2kv[capcur])
 let forward = max(v(rf_in) - v(vdd_lna), -v(rf_in))
 meas tran to_vdd_peak max to_vdd from=10n to=30n
 meas tran to_vss_peak max to_vss from=10n to=30n

@@ -27,42 +27,18 @@ xdecouple_lna vdd_lna vss decoupling
 xdecouple_mix vdd_mix vss decoupling
 
 * pads and esd
-* The kit's bondpad is an empty subcircuit, so each pad is an estimate for an
-* 80 um square of TopMetal2 over substrate. Every signal pin has the kit's
-* 2 kV diodes to its own supply and to vss, and every supply pin the kit's
-* clamp to vss.
-xpad_rf_in rf_in vss cparasitic c=25f $ 80 um pad on TopMetal2
-xesd_rf_in_vdd vdd_lna rf_in vss diodevdd_2kv
-xesd_rf_in_vss vdd_lna rf_in vss diodevss_2kv
-xpad_lo_p lo_p vss cparasitic c=25f $ 80 um pad on TopMetal2
-xesd_lo_p_vdd vdd_mix lo_p vss diodevdd_2kv
-xesd_lo_p_vss vdd_mix lo_p vss diodevss_2kv
-xpad_lo_n lo_n vss cparasitic c=25f $ 80 um pad on TopMetal2
-xesd_lo_n_vdd vdd_mix lo_n vss diodevdd_2kv
-xesd_lo_n_vss vdd_mix lo_n vss diodevss_2kv
-xpad_if_p if_p vss cparasitic c=25f $ 80 um pad on TopMetal2
-xesd_if_p_vdd vdd_if if_p vss diodevdd_2kv
-xesd_if_p_vss vdd_if if_p vss diodevss_2kv
-xpad_if_n if_n vss cparasitic c=25f $ 80 um pad on TopMetal2
-xesd_if_n_vdd vdd_if if_n vss diodevdd_2kv
-xesd_if_n_vss vdd_if if_n vss diodevss_2kv
-xpad_en en vss cparasitic c=25f $ 80 um pad on TopMetal2
-xesd_en_vdd vdd_bias en vss diodevdd_2kv
-xesd_en_vss vdd_bias en vss diodevss_2kv
-xpad_ib1 ib1 vss cparasitic c=25f $ 80 um pad on TopMetal2
-xesd_ib1_vdd vdd_bias ib1 vss diodevdd_2kv
-xesd_ib1_vss vdd_bias ib1 vss diodevss_2kv
-xpad_ib0 ib0 vss cparasitic c=25f $ 80 um pad on TopMetal2
-xesd_ib0_vdd vdd_bias ib0 vss diodevdd_2kv
-xesd_ib0_vss vdd_bias ib0 vss diodevss_2kv
-xpad_vdd_lna vdd_lna vss cparasitic c=25f $ 80 um pad on TopMetal2
-xclamp_vdd_lna vdd_lna vss nmoscl_2
-xpad_vdd_mix vdd_mix vss cparasitic c=25f $ 80 um pad on TopMetal2
-xclamp_vdd_mix vdd_mix vss nmoscl_2
-xpad_vdd_if vdd_if vss cparasitic c=25f $ 80 um pad on TopMetal2
-xclamp_vdd_if vdd_if vss nmoscl_2
-xpad_vdd_bias vdd_bias vss cparasitic c=25f $ 80 um pad on TopMetal2
-xclamp_vdd_bias vdd_bias vss nmoscl_2
+xpad_rf_in rf_in vdd_lna vss signal_pad
+xpad_lo_p lo_p vdd_mix vss signal_pad
+xpad_lo_n lo_n vdd_mix vss signal_pad
+xpad_if_p if_p vdd_if vss signal_pad
+xpad_if_n if_n vdd_if vss signal_pad
+xpad_en en vdd_bias vss signal_pad
+xpad_ib1 ib1 vdd_bias vss signal_pad
+xpad_ib0 ib0 vdd_bias vss signal_pad
+xpad_vdd_lna vdd_lna vss supply_pad
+xpad_vdd_mix vdd_mix vss supply_pad
+xpad_vdd_if vdd_if vss supply_pad
+xpad_vdd_bias vdd_bias vss supply_pad
 
 * wire loads outside the core
 * Estimates at 0.1 fF/um for a 2 um wide Metal5 line over substrate, with
@@ -77,3 +53,16 @@ xwire_mix_n mix_n vss cparasitic c=8f $ 80 um from the core to the followers
 xwire_iref_lna iref_lna vss cparasitic c=15f $ 150 um from the bias block to the core
 xwire_iref_mix iref_mix vss cparasitic c=15f $ 150 um from the bias block to the core
 .ends periphery
+
+* The kit's bondpad is an empty subcircuit, so each pad is an estimate for an
+* 80 um square of TopMetal2 over substrate.
+.subckt signal_pad pin supply vss
+xpad pin vss cparasitic c=25f $ 80 um pad on TopMetal2
+xesd_vdd supply pin vss diodevdd_2kv $ the kit's 2 kV diode to the supply of the block the pin feeds
+xesd_vss supply pin vss diodevss_2kv $ the kit's 2 kV diode to vss
+.ends signal_pad
+
+.subckt supply_pad supply vss
+xpad supply vss cparasitic c=25f $ 80 um pad on TopMetal2
+xclamp supply vss nmoscl_2 $ the kit's supply clamp
+.ends supply_pad

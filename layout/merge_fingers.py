@@ -129,8 +129,7 @@ def main(arguments):
     except (OSError, ValueError) as error:
         print(f"merge_fingers: {source}: {error}", file=sys.stderr)
         return 1
-    devices = sum(1 for line in lines if (card := line.split()) and card[0][0] in "Xx" and len(card) > 5
-                  and card[5].lower() in MOS_MODELS)
+    devices = sum(1 for line in lines if line.strip() and parse_mos(line.strip()) is not None)
     target.parent.mkdir(parents=True, exist_ok=True)
     body = [line for line in lines if not line.startswith("* ") or not line.endswith("extracted by Magic")]
     target.write_text("\n".join([f"* {source.stem}, Magic's extraction with parallel fingers merged by layout/merge_fingers.py", *body, ""]))

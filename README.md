@@ -235,7 +235,7 @@ One block a file in `circuits/`, each device with the reason for its size.
 | ifbuf.sp | ifbuf | two source followers and their mirrored sinks, estimated wire loads |
 | decoupling.sp | decoupling | 34 pF of MOS capacitance across a supply and 34 pF behind 5 ohm |
 | inductors.sp | ind | lumped inductor with the series resistance for its Q at 2.44 GHz |
-| frontend.sp | cotton_rx, periphery | the chip: the core, and around it the bias block, the followers, Ls, Ld, the decoupling, the pads with their ESD diodes and supply clamps, and the wire loads of the routes outside the core, each with the length it assumes |
+| frontend.sp | cotton_rx, periphery, signal_pad, supply_pad | the chip: the core, and around it the bias block, the followers, Ls, Ld, the decoupling, the pads with their ESD diodes and supply clamps, and the wire loads of the routes outside the core, each with the length it assumes |
 
 ## Benches
 
