@@ -166,7 +166,8 @@ The LO and mix lines are not exact mirror images. The LO gate lines run as an
 equal-length pair from the quad to their caps, and the vss wall beside the
 lo_p cap gives lo_gate_p 16.8 fF to vss against 14.7 fF for lo_gate_n (the
 Gilbert cell's own extraction). The two load strings reach mix_p and mix_n
-on Metal2 and Metal3 lanes. The LO feedthrough at tt is -60.56 dB.
+on Metal2 and Metal3 lanes. The conv bench of the CI run above puts the LO feedthrough at tt at
+-60.56 dB on the extracted core.
 
 Magic extracts one device a gate finger, and the kit's rf transistor adds
 its fixed 40 ohm gate resistance to every device, so fifteen single-finger
@@ -214,12 +215,13 @@ Each signal pin has the kit's 2 kV ESD diodes, `diodevdd_2kv` to the
 supply of the block it feeds and `diodevss_2kv` to vss, and each supply pin
 the kit's `nmoscl_2` clamp to vss. The kit's `bondpad` is an empty
 subcircuit, so each pad is an estimated 25 fF for an 80 um square on
-TopMetal2. The two diodes add 50 to 55 fF to each pin.
+TopMetal2. The two diodes add 51.9 to 54.7 fF to each pin at tt, and at
+least 49.5 fF at ff_cold (the pins bench of the CI run above).
 
 With en = 0 the reference, the mirrors and the follower sinks carry no
 current. The mix nodes then rise to the supply and the followers still drive
-the 10 kohm loads, so the chip draws about 0.14 mA at ss_cold (the settle
-bench's off_idd_ua, extracted core).
+the 10 kohm loads, so the chip draws 0.14 mA at ss_cold to 0.22 mA at
+ff_cold (the settle bench's off_idd_ua in the CI run above, extracted core).
 
 ## Blocks
 
@@ -272,8 +274,8 @@ bounded above the levels it was fitted at, and the fit solves the held cubic
 where a high level lies beyond the peak. The pi/2 makes Gc the measured
 conversion gain, because a square wave passes 2/pi of its fundamental. The
 follower cubic is not in the plan's table. It is fitted because at the high
-level the rectified Gm current pulls the mix nodes from about 0.89 V to
-0.50 V at tt, and the followers then lose headroom.
+level the rectified Gm current pulls the mix nodes from 0.88 V to
+0.47 V at tt (the chain run of the CI run above), and the followers then lose headroom.
 
 The model bench is one command bench, `python3 -m measure.model_bench`,
 listing core, bias and ifbuf. At each corner it writes its decks from
