@@ -32,7 +32,7 @@ and temperature.
 ## Results
 
 Every figure below was made by one `bash .ci/run` on a clean clone of commit
-c48d246, which runs `signoff run` on `signoff/core.toml` and
+941a432, which runs `signoff run` on `signoff/core.toml` and
 `signoff/frontend.toml`. `doc/datasheet.md`, written by `make datasheet` from
 that run, holds every figure at every corner, the cascade budget, the four
 LNA current codes, the area and the plots. The core (LNA devices, Gilbert cell
@@ -302,7 +302,7 @@ more. Every block run must also show in its log that ngspice ignored the
 copy of core in `frontend.sp`. Each run folder holds `model.json` with the figures, the
 block figures, the parameters and the model's gain curve.
 
-The CI run of c48d246 gave, with the transistors' P1dB from the sweep of
+The CI run of 941a432 gave, with the transistors' P1dB from the sweep of
 `make p1db-sweep` at tt and ss_hot:
 
 | corner | model gain | transistor gain | gain_error_db | model P1dB | transistor P1dB |
@@ -348,9 +348,9 @@ KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
 `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest, and klayout with
 psutil for the layout scripts, pinned in `requirements.txt`), and Icarus
 Verilog for the model. A whole CI run, `bash .ci/run` on a clean clone with
-8 cores and an empty HOME, took 9 min 16 s of wall time, against an aim of
+8 cores and an empty HOME, took 9 min 27 s of wall time, against an aim of
 30 minutes. The CI log lists the run time of every bench at every corner. The
-model bench is the longest, 201 to 211 s a corner, against 68 to 77 s for
+model bench is the longest, 205 to 212 s a corner, against 75 to 89 s for
 the extracted conv bench, and the model fault reruns it once at ss_cold.
 
 ## Sign-off

@@ -23,7 +23,7 @@ The blocks' gains add up to 23.02 dB, against 23.00 dB for the model's conversio
 
 ## Results
 
-Every row of the specification, as the sign-off of signoff/frontend.toml in build/signoff/frontend judged it. The datasheet was written at commit c48d246 from a clean work tree. The run in build/signoff/frontend gave SIGNOFF PASS, and all 20 inputs it hashed equal the work tree.
+Every row of the specification, as the sign-off of signoff/frontend.toml in build/signoff/frontend judged it. The datasheet was written at commit 941a432 from a clean work tree. The run in build/signoff/frontend gave SIGNOFF PASS, and all 20 inputs it hashed equal the work tree.
 
 | row | limit | worst | where | status | source |
 |---|---|---|---|---|---|
