@@ -45,6 +45,6 @@ xrl_n5 load_n4 mix_n vss rppd w=2u l=1.7u
 * if filter
 * Without these caps the 4.9 GHz common-mode ripple of the quad drives the
 * followers into slewing, which costs 2.5 dB of if gain.
-xcif_p mix_p vss cap_cmim w=25.8u l=25.8u $ 1 pF, 520 MHz pole with the load
-xcif_n mix_n vss cap_cmim w=25.8u l=25.8u $ same as xcif_p
+xcif_p mix_p vss cap_cmim w=44.7u l=44.7u $ 3 pF, 170 MHz pole with the load, holds the followers' gain with a strong tone
+xcif_n mix_n vss cap_cmim w=44.7u l=44.7u $ same as xcif_p
 .ends gilbert

@@ -24,6 +24,6 @@ xccas vdd_lna vss cap_cmim w=51.5u l=51.5u $ 4 pF, rf ground at the cascode gate
 * the gain and spreads the tuned band to about 0.4 GHz, so that the mixer's
 * input capacitance and the MIM corners do not detune it.
 xcout lna_out vss cap_cmim w=21.6u l=21.6u $ 0.7 pF, resonates at 2.44 GHz with ld, xm2 and the gm input
-xrdamp lna_out vdd_lna vss rppd w=2u l=20u $ 2.6 kohm beside the 3 kohm of the gm input, gain near 14.5 dB at tt
+xrdamp lna_out vdd_lna vss rppd w=2u l=5u $ 650 ohm, lna gain near 14 dB at tt, so that the gm pair sees 0.2 V at -28 dBm
 
 .ends lna

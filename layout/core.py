@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
+import cmhold  # noqa: E402
 import drawing  # noqa: E402
 import gilbert  # noqa: E402
 import lna  # noqa: E402
@@ -9,8 +10,9 @@ import mirrors  # noqa: E402
 from drawing import pya, rect, via, wire  # noqa: E402
 
 # The mirrors sit under the junction of the other two blocks, with each
-# replica right under the devices it copies.
-PLACES = {"lna": (0.0, 28.0), "gilbert": (104.5, 28.0), "mirrors": (51.2, 0.0)}
+# replica right under the devices it copies. The common-mode hold sits under
+# xcif_n, with its risers under the gilbert cell's mix lanes.
+PLACES = {"lna": (0.0, 28.0), "gilbert": (104.5, 28.0), "mirrors": (51.2, 0.0), "cmhold": (224.9, 0.6)}
 
 # gap between the mirrors and the blocks above
 GAP = (25.0, 28.0)
@@ -34,6 +36,10 @@ def lowest(pins, net):
     return min(pins[net], key=lambda found: found[1].bottom)
 
 
+def rightmost(pins, net):
+    return max(pins[net], key=lambda found: found[1].right)
+
+
 def port(core, net, metal, box):
     """A port of the core, labelled in the top cell on a shape of its own."""
     drawing.pin(core, net, metal, box.left, box.bottom, box.right, box.top)
@@ -44,12 +50,14 @@ def draw(layout):
     lna_pins = placed(core, lna.draw(layout))
     gilbert_pins = placed(core, gilbert.draw(layout))
     mirror_pins = placed(core, mirrors.draw(layout))
+    hold_pins = placed(core, cmhold.draw(layout))
 
     # ports on the block edges
     for net, pins in [("rf_in", lna_pins), ("vdd_lna", lna_pins), ("lo_p", gilbert_pins), ("lo_n", gilbert_pins),
-                      ("mix_p", gilbert_pins), ("mix_n", gilbert_pins), ("iref_lna", mirror_pins),
-                      ("iref_mix", mirror_pins)]:
+                      ("iref_lna", mirror_pins), ("iref_mix", mirror_pins)]:
         port(core, net, *only(pins, net))
+    for net in ("mix_p", "mix_n"):
+        port(core, net, *rightmost(gilbert_pins, net))
     port(core, "vss", *lowest(mirror_pins, "vss"))
 
     # ls, down to the core edge on TopMetal1
@@ -102,11 +110,37 @@ def draw(layout):
                                         (outside, feed.center().y), (feed.center().x, feed.center().y)], 2.0)
     drawing.label(core, "vdd_mix", "TopMetal2", outside, (supply.center().y + feed.center().y) / 2)
 
+    # vdd_mix dropped from that run onto the middle of the hold's rail
+    _, rail = only(hold_pins, "vdd_mix")
+    via(core, rail.center().x, rail.center().y, "Metal5", "TopMetal2", 4, 4)
+    wire(core, "vdd_mix", "TopMetal2", [(rail.center().x, rail.center().y), (rail.center().x, feed.center().y)], 2.0)
+
+    # mix lanes straight down to the hold's risers
+    for net in ("mix_p", "mix_n"):
+        _, lane = lowest(gilbert_pins, net)
+        _, riser = only(hold_pins, net)
+        if abs(lane.left - riser.left) > 1e-6 or abs(lane.right - riser.right) > 1e-6:
+            raise ValueError(f"the {net} lane and riser do not line up")
+        rect(core, net, "Metal3", lane.left, riser.top - 0.5, lane.right, lane.bottom + 0.5)
+
+    # vb_gm from the gap to the hold, on Metal2 under the lo_cm jog
+    _, above = only(gilbert_pins, "vb_gm")
+    _, hold = only(hold_pins, "vb_gm")
+    row = GAP[1] - 1.0
+    drawing.cuts(core, "Via2", above.left + 0.2, row - 0.25, above.right - 0.2, row + 0.25)
+    wire(core, "vb_gm", "Metal2", [(above.center().x, row), (hold.center().x, row),
+                                   (hold.center().x, hold.top - 0.5)], 0.5)
+
+    # the hold's vss up into the bottom plate of xcref, which sits on the gilbert cell's spine
+    _, ground = only(hold_pins, "vss")
+    rect(core, "vss", "Metal5", ground.left, ground.top - 0.5, ground.right, GAP[1] + 1.4)
+
     # probed inner nets
-    x, y = PLACES["gilbert"]
-    for net, spot in gilbert.probes().items():
-        drawing.pin(core, f"xgilbert_{net}", "Metal3", x + spot[0] - 0.4, y + spot[1] - 0.4,
-                    x + spot[0] + 0.4, y + spot[1] + 0.4)
+    for block, spots in (("gilbert", gilbert.probes()), ("cmhold", cmhold.probes())):
+        x, y = PLACES[block]
+        for net, spot in spots.items():
+            drawing.pin(core, f"x{block}_{net}", "Metal3", x + spot[0] - 0.4, y + spot[1] - 0.4,
+                        x + spot[0] + 0.4, y + spot[1] + 0.4)
     return core
 
 

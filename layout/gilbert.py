@@ -11,7 +11,8 @@ GM_FINGER = 23.0
 QUAD_FINGER = 10.0
 
 # floorplan
-RIGHT, TOP = 172.0, 98.8
+CIF_X, CIF_SIDE = 138.0, 44.7
+RIGHT, TOP = CIF_X + CIF_SIDE + 2.3, 98.8
 GM_X = 8.0
 QUAD_X = 23.8
 QUAD_PIECE = 3.2
@@ -36,6 +37,11 @@ LO_CAP_Y = 60.0
 TAB_OFFSET = 3.8
 TAB_DROP = 2.0
 PROBE_Y = 24.0
+
+# mix lanes down to the common-mode hold, under xcif_n
+LANE_X = {"mix_p": CIF_X + CIF_SIDE / 2 - 1.7, "mix_n": CIF_X + CIF_SIDE / 2 + 1.7}
+LANE_WIDTH = 2.4
+LANE_BOTTOM = -7.9
 
 
 def um(value):
@@ -339,11 +345,11 @@ def loads(cell):
         for unit, net in list(heads.items()):
             heads["n" + unit[1]] = net.replace("_p", "_n")
         heads["dummy"] = "vdd_mix"
-    lanes = {"load_p1": ("Metal3", 90.0), "load_p4": ("Metal3", 90.0),
-             "load_n1": ("Metal2", 89.0), "load_n4": ("Metal2", 89.0),
-             "load_p3": ("Metal2", 84.7), "mix_p": ("Metal2", 84.7),
-             "mix_n": ("Metal3", 83.7), "load_n3": ("Metal3", 83.7)}
-    body, x0, pitch = 86.0, 136.0, 2.9
+    body, x0, pitch = 50.0, 101.5, 2.9
+    lanes = {"load_p1": ("Metal3", body + 4.0), "load_p4": ("Metal3", body + 4.0),
+             "load_n1": ("Metal2", body + 3.0), "load_n4": ("Metal2", body + 3.0),
+             "load_p3": ("Metal2", body - 1.3), "mix_p": ("Metal2", body - 1.3),
+             "mix_n": ("Metal3", body - 2.3), "load_n3": ("Metal3", body - 2.3)}
     spans = {}
     for index, unit in enumerate(order):
         x = x0 + pitch * index
@@ -361,7 +367,14 @@ def loads(cell):
     for (net, metal, y), centers in spans.items():
         rect(cell, net, metal, min(centers) - 0.25, y - 0.2, max(centers) + 0.25, y + 0.2)
     rect(cell, "vdd_mix", "Metal5", x0 - 0.5, body - 4.0, x0 + pitch * 11 + 2.5, body + 6.0)
-    pin(cell, "vdd_mix", "Metal5", 150.0, body + 6.0, 156.0, TOP)
+
+    # supply pin, up between xclo_n and xcif_p
+    # Its TopMetal1 wall keeps xcif_p's plate off xclo_n's, as the vss wall
+    # does for xcin and xclo_p on the other side.
+    rect(cell, "vdd_mix", "Metal5", 134.0, body, 136.4, TOP)
+    rect(cell, "vdd_mix", "TopMetal1", 134.25, LO_CAP_Y, 136.15, TOP)
+    via_column(cell, "vdd_mix", "TopVia1", 135.2, LO_CAP_Y + 0.5, TOP - 0.5, 0.9, 0.42)
+    pin(cell, "vdd_mix", "Metal5", 134.0, 93.0, 140.0, TOP)
 
     # mix taps
     for net, index, line in [("mix_p", 7, MIX_P_Y), ("mix_n", 4, MIX_N_Y)]:
@@ -375,21 +388,31 @@ def loads(cell):
 
 
 def mix(cell):
-    # if caps
-    xcif_p = cap(cell, "xcif_p", 25.8, 139.5, 47.0)
-    xcif_n = cap(cell, "xcif_n", 25.8, 139.5, 12.2)
-    x, y = tab(cell, "mix_p", xcif_p, "bottom", 142.5, "Metal4")
+    # if caps, mirror images about the mix lines
+    xcif_p = cap(cell, "xcif_p", CIF_SIDE, CIF_X, MIX_P_Y[1] + 2.8)
+    xcif_n = cap(cell, "xcif_n", CIF_SIDE, CIF_X, MIX_N_Y[0] - 2.8 - CIF_SIDE)
+    x, y = tab(cell, "mix_p", xcif_p, "bottom", CIF_X + 3.0, "Metal4")
     rect(cell, "mix_p", "Metal4", x - 0.5, MIX_P_Y[0], x + 0.5, y + 0.3)
-    x, y = tab(cell, "mix_n", xcif_n, "top", 142.5, "Metal4")
+    x, y = tab(cell, "mix_n", xcif_n, "top", CIF_X + 3.0, "Metal4")
     rect(cell, "mix_n", "Metal4", x - 0.5, y - 0.3, x + 0.5, MIX_N_Y[1])
-    rect(cell, "vss", "Metal5", 160.0, 0.4, 164.0, xcif_p[1])
+    rect(cell, "vss", "Metal5", RIGHT - 9.0, xcif_n[3], RIGHT - 5.0, xcif_p[1])
     pin(cell, "mix_p", "Metal4", RIGHT - 2.0, MIX_P_Y[0], RIGHT, MIX_P_Y[1])
     pin(cell, "mix_n", "Metal4", RIGHT - 2.0, MIX_N_Y[0], RIGHT, MIX_N_Y[1])
+
+    # lanes
+    # The mix_p lane starts on the upper line, and the common-mode hold gives
+    # it the upper of its two straps, so that both bleed drains see one length.
+    for net, line in (("mix_p", MIX_P_Y), ("mix_n", MIX_N_Y)):
+        x1, x2 = LANE_X[net] - LANE_WIDTH / 2, LANE_X[net] + LANE_WIDTH / 2
+        rect(cell, net, "Metal3", x1, LANE_BOTTOM, x2, line[1])
+        drawing.cuts(cell, "Via3", x1, line[0], x2, line[1])
+        pin(cell, net, "Metal3", x1, LANE_BOTTOM, x2, LANE_BOTTOM + 1.0)
+    return xcif_n
 
 
 def ground(cell, plates):
     # vss spine
-    rect(cell, "vss", "Metal4", 30.0, 0.4, 166.0, 2.4)
+    rect(cell, "vss", "Metal4", 30.0, 0.4, plates[-1][1], 2.4)
     for x1, x2, cut in [(30.0, 37.0, "Via3")] + [(x1, x2, "Via4") for x1, x2 in plates]:
         x = x1 + 0.4
         while x < x2 - 0.4:
@@ -412,8 +435,8 @@ def draw(layout):
     shield(cell)
     xclo_cm = lo(cell)
     loads(cell)
-    mix(cell)
-    ground(cell, [(xclo_cm[0], xclo_cm[2]), (xcref[0], xcref[2]), (160.0, 164.0)])
+    xcif_n = mix(cell)
+    ground(cell, [(xclo_cm[0], xclo_cm[2]), (xcref[0], xcref[2]), (xcif_n[0], xcif_n[2])])
     return cell
 
 

@@ -73,7 +73,8 @@ def draw(layout):
     ccas_x, ccas_y, ccas_side = 41.5, 27.0, 51.5
     cout_x, cout_y, cout_side = 67.0, 3.0, 21.6
     rbias_x, rbias_y = m1_x + 13.3, m1_y + 1.0
-    rdamp_x, rdamp_y = 94.0, 2.0
+    # rdamp stands on the lna_out pin, so that its top head, on vdd_lna, clears the pin's TopMetal1.
+    rdamp_x, rdamp_y, rdamp_length = 94.0, 8.5, 5.0
     right = 96.5
     top = ccas_y + ccas_side + 0.6
     low, high = DEVICE_SPAN
@@ -84,7 +85,7 @@ def draw(layout):
     ccas = plate(device(cell, "xccas", "cmim", {"w": "51.5u", "l": "51.5u"}, ccas_x, ccas_y), "TopMetal1")
     cout = plate(device(cell, "xcout", "cmim", {"w": "21.6u", "l": "21.6u"}, cout_x, cout_y), "TopMetal1")
     device(cell, "xrbias", "rhigh", {"w": "0.5u", "l": "8u"}, rbias_x, rbias_y)
-    device(cell, "xrdamp", "rppd", {"w": "2u", "l": "20u"}, rdamp_x, rdamp_y)
+    device(cell, "xrdamp", "rppd", {"w": "2u", "l": f"{rdamp_length:g}u"}, rdamp_x, rdamp_y)
     rf_transistor(cell, "xm1", m1_x, m1_y, "gate", "ls", "mid", "ls", -2.6, 13.9)
     rf_transistor(cell, "xm2", m2_x, m2_y, "vdd_lna", "mid", "lna_out", "lna_out", -2.6, 12.6)
 
@@ -121,12 +122,12 @@ def draw(layout):
     rect(cell, "lna_out", "TopMetal1", cout.right - 1.5, cout_y + 0.5, right, cout_y + 8.5)
     stack(cell, "lna_out", "Metal5", "TopMetal1", rdamp_x - 2.0, cout_y + 0.5, right, cout_y + 8.5)
     stack(cell, "lna_out", "Metal1", "Metal5", rdamp_x + 0.02, rdamp_y - 0.8, rdamp_x + 1.98, rdamp_y - 0.13)
-    rect(cell, "lna_out", "Metal5", rdamp_x - 2.0, rdamp_y - 1.2, right, cout_y + 0.5)
     pin(cell, "lna_out", "Metal5", rdamp_x - 2.0, cout_y + 0.5, right, cout_y + 8.5)
 
     # rdamp to vdd_lna
-    stack(cell, "vdd_lna", "Metal1", "TopMetal1", rdamp_x, rdamp_y + 20.13, rdamp_x + 2.0, rdamp_y + 22.0)
-    rect(cell, "vdd_lna", "TopMetal1", rdamp_x, rdamp_y + 20.13, rdamp_x + 2.0, ccas.bottom + 2.0)
+    head = rdamp_y + rdamp_length + 0.13
+    stack(cell, "vdd_lna", "Metal1", "TopMetal1", rdamp_x, head, rdamp_x + 2.0, head + 1.87)
+    rect(cell, "vdd_lna", "TopMetal1", rdamp_x, head, rdamp_x + 2.0, ccas.bottom + 2.0)
     rect(cell, "vdd_lna", "TopMetal1", ccas.right - 2.0, ccas.bottom, rdamp_x + 2.0, ccas.bottom + 2.0)
 
     # vss: guard rings, the plates of ccas and cout, and the pins
