@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import conversion, noise, settle, twoport, wrdata
+from measure import cmloop, conversion, headroom, noise, settle, twoport, wrdata
 
 SUPPLIES = conversion.SUPPLIES
 CODES = ["00", "01", "10", "11"]
@@ -101,7 +101,19 @@ def settling(folder):
     show("off_idd_ua", 1e6 * np.interp(enable_edge - 10e-9, time, total))
 
 
-BENCHES = {"conv": conv, "noise": noise_figure, "sparam": sparam, "settle": settling}
+def common_mode_loop(folder):
+    for name, value in cmloop.figures(folder / "cmloop.txt").items():
+        show(name, value)
+
+
+def headroom_figures(folder):
+    conv(folder)
+    rf, lo = (float(word) for word in (folder / "conv_setup.txt").read_text().split())
+    for name, value in headroom.figures(folder / "headroom.txt", rf, lo).items():
+        show(name, value)
+
+
+BENCHES = {"conv": conv, "headroom": headroom_figures, "noise": noise_figure, "sparam": sparam, "settle": settling, "cmloop": common_mode_loop}
 
 
 def main(arguments):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import __main__ as post
-from measure import noise, settle, spectrum, spread, twoport, wrdata
+from measure import cmloop, headroom, noise, settle, spectrum, spread, twoport, wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -107,6 +107,7 @@ def test_conv_figures(tmp_path, capsys):
     figures = printed(capsys)
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.02)
     assert figures["power_mw"] == pytest.approx(6.48, rel=1e-3)
+    assert figures["if_amplitude_mv"] == pytest.approx(10.0, rel=2e-3)
 
 
 def test_lo_leakage_of_a_known_tone(tmp_path, capsys):
@@ -425,3 +426,132 @@ def test_sparam_refuses_a_missing_code(tmp_path):
     write_sparam_run(tmp_path, "00", {"00": 0.3, "01": 0.2, "10": 0.1, "11": 0.4})
     (tmp_path / "sparam_wide_11.txt").unlink()
     assert post.main(["sparam", str(tmp_path)]) == 1
+
+
+# common-mode hold
+
+def test_step_response_of_a_first_order_recovery():
+    time = np.linspace(0, 200e-9, 20001)
+    value = 0.8 + np.where(time >= 50e-9, -0.1 * np.exp(-(time - 50e-9) / 5e-9), 0.0)
+    peak, overshoot, constant = cmloop.step_response(time, value, 50e-9, 100e-9)
+    assert peak == pytest.approx(-0.1, rel=1e-3)
+    assert overshoot == pytest.approx(0.0, abs=1e-6)
+    assert constant == pytest.approx(5e-9, rel=0.02)
+
+
+def test_step_response_reads_the_overshoot_of_a_ringing_recovery():
+    # the step response of a second-order loop at damping 0.3 passes its
+    # final value by exp(-pi * 0.3 / sqrt(1 - 0.09)) of its first swing
+    time = np.linspace(0, 400e-9, 40001)
+    damping, omega = 0.3, 2 * np.pi / 40e-9
+    t = np.clip(time - 50e-9, 0, None)
+    ringing = omega * np.sqrt(1 - damping ** 2)
+    swing = -0.1 * np.exp(-damping * omega * t) * (np.cos(ringing * t)
+                                                    + damping / np.sqrt(1 - damping ** 2) * np.sin(ringing * t))
+    value = 0.8 + np.where(time >= 50e-9, swing, 0.0)
+    peak, overshoot, _ = cmloop.step_response(time, value, 50e-9, 300e-9)
+    assert peak == pytest.approx(-0.1, rel=1e-3)
+    assert overshoot == pytest.approx(np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2)), rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_response_keeps_the_sign_of_the_step(sign):
+    time = np.linspace(0, 200e-9, 20001)
+    value = 0.8 + sign * np.where(time >= 50e-9, 0.05 * np.exp(-(time - 50e-9) / 3e-9), 0.0)
+    peak, overshoot, constant = cmloop.step_response(time, value, 50e-9, 100e-9)
+    assert np.sign(peak) == sign
+    assert overshoot < 1e-6
+    assert constant == pytest.approx(3e-9, rel=0.02)
+
+
+def test_step_response_refuses_a_step_outside_the_run():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(ValueError):
+        cmloop.step_response(time, np.zeros_like(time), 150e-9, 50e-9)
+
+
+def write_cmloop_run(folder, slow_second=False, enable_low=True):
+    time = np.linspace(1.8e-6, 4.0e-6, 220001)
+    supply = np.full_like(time, 1.2)
+    enable = np.where(time < 2.6e-6, 1.2, 0.0) if enable_low else supply.copy()
+    common_mode = np.full_like(time, 0.93)
+    held = {2.0e-6: 0.85, 2.2e-6: 0.80, 2.4e-6: 0.85, 2.5e-6: 0.93}
+    level = 0.93
+    for step, target in held.items():
+        tau = 12e-9 if (slow_second and step == 2.4e-6) else 4e-9
+        after = time >= step
+        common_mode[after] = target + (level - target) * np.exp(-(time[after] - step) / tau)
+        level = target
+    bleed_gate = np.where((time > 2.2e-6) & (time < 2.4e-6), 0.7, 1.0)
+    current = np.where(time < 2.6e-6, 2e-3, 5e-6)
+    write_columns(folder / "cmloop.txt", time,
+                  [supply, enable, common_mode + 0.01, common_mode - 0.01, current, bleed_gate])
+
+
+def test_cmloop_figures(tmp_path, capsys):
+    write_cmloop_run(tmp_path)
+    assert post.main(["cmloop", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["quiet_common_mode_v"] == pytest.approx(0.93, abs=1e-4)
+    assert figures["hold_drop_mv"] == pytest.approx(130.0, abs=0.5)
+    assert figures["time_constant_ns"] == pytest.approx(4.0, rel=0.03)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["bleed_drive_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["off_bleed_drive_v"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["off_mix_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_cmloop_takes_the_slower_of_the_two_steps(tmp_path, capsys):
+    write_cmloop_run(tmp_path, slow_second=True)
+    assert post.main(["cmloop", str(tmp_path)]) == 0
+    assert printed(capsys)["time_constant_ns"] == pytest.approx(12.0, rel=0.03)
+
+
+def test_cmloop_refuses_a_run_with_en_still_high(tmp_path):
+    write_cmloop_run(tmp_path, enable_low=False)
+    assert post.main(["cmloop", str(tmp_path)]) == 1
+
+
+def test_cmloop_without_its_probe_fails(tmp_path):
+    time = np.linspace(1.8e-6, 4.0e-6, 1001)
+    write_columns(tmp_path / "cmloop.txt", time, [np.ones_like(time)] * 5)
+    assert post.main(["cmloop", str(tmp_path)]) == 1
+
+
+# headroom
+
+def write_headroom_run(path, probes_alive=True):
+    # The lo runs at 1 GHz and the if at 50 MHz, so that each instant is
+    # sampled often. The mix nodes swing 0.2 V about 0.8 V, the gm drains sit
+    # at 0.3 V and dip to 0.15 V at each lo zero crossing, and the on quad
+    # device's drain-source voltage is smallest at the lo peak.
+    time = np.linspace(0, 250e-9, 250001)
+    lo = 0.28 * np.sin(2 * np.pi * 1e9 * time)
+    intermediate = 0.2 * np.sin(2 * np.pi * 50e6 * time)
+    mix_p, mix_n = 0.8 + intermediate, 0.8 - intermediate
+    crossing_dip = 0.15 * np.exp(-(lo / 0.05) ** 2)
+    drain = 0.3 - crossing_dip if probes_alive else np.zeros_like(time)
+    lna = 0.1 * np.cos(2 * np.pi * 2.44e9 * time)
+    write_columns(path, time, [mix_p, mix_n, lna, drain, drain, 0.7 + lo / 2, 0.7 - lo / 2])
+
+
+def test_headroom_of_known_waveforms(tmp_path):
+    write_headroom_run(tmp_path / "headroom.txt")
+    figures = headroom.figures(tmp_path / "headroom.txt", 2.44e9, 2.43e9)
+    assert figures["mix_common_mode_v"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["mix_least_v"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["mix_least_at_if_peak_v"] == pytest.approx(0.6, abs=2e-3)
+    assert figures["gm_drain_least_at_lo_crossing_v"] == pytest.approx(0.15, abs=2e-3)
+    assert figures["quad_on_vds_least_v"] == pytest.approx(0.6 - 0.3, abs=5e-3)
+    assert figures["lna_out_mv"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_headroom_refuses_probes_that_did_not_take(tmp_path):
+    write_headroom_run(tmp_path / "headroom.txt", probes_alive=False)
+    with pytest.raises(ValueError):
+        headroom.figures(tmp_path / "headroom.txt", 2.44e9, 2.43e9)
+
+
+def test_headroom_without_its_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        headroom.figures(tmp_path / "headroom.txt", 2.44e9, 2.43e9)
