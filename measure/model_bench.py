@@ -19,16 +19,36 @@ DECKS = {
     "bias": ROOT / "benches/model/bias.sp",
     "conv": ROOT / "benches/conv.sp",
 }
-CHAIN_NAMES = ["v(rf_source)", "v(rf_in)", "v(xdut.lna_out)", "v(xdut.mix_p)", "v(xdut.mix_n)", "v(lo_p)", "v(lo_n)"]
+CHAIN_NAMES = ["v(rf_source)", "v(rf_in)", "v(xdut.lna_out)", "v(xdut.mix_p)", "v(xdut.mix_n)", "v(lo_p)", "v(lo_n)",
+               "v(if_p)", "v(if_n)"]
 
 # stretches of the chain run
-# The lo alone comes first, because the bias nets take some 100 ns to recover
-# from the high level. That level lies past the chain's knee at every corner.
+# The lo runs alone first, then the small-signal level, then a ladder past
+# the knee of every corner. Each level is held for a lead and then a window
+# of one if period, which the fit reads. The lead is five times the 10 ns
+# that a common-mode time constant may take. After each step the mix and if
+# common modes of the merged netlist settle with at most 3.2 ns at tt and
+# 2.5 ns at ss_hot. A tail of about 2% of the step follows the 66 and 98 ns
+# of the lo and Gm gate feeds. It moves the common mode by at most 1.6 mV
+# across a window, and a window read 50 ns after a step reads a gain within
+# 0.04 dB of one read 450 ns after it. The bench measures the time constant
+# and the drift in every run, and refuses a lead of fewer than five time
+# constants.
 LO_ALONE_START = 150e-9
 LO_ALONE_PERIODS = 100
-LOW_LEVEL = (250e-9, 350e-9)
-HIGH_LEVEL = (400e-9, 500e-9)
-LOW_DBM, HIGH_DBM = -45.0, -22.0
+SMALL_SIGNAL_DBM = -45.0
+SMALL_SIGNAL_STEP = 200e-9
+SMALL_SIGNAL_LEAD = 50e-9
+LADDER_DBM = tuple(float(level) for level in range(-36, -15, 2))
+LADDER_START = 350e-9
+LEAD = 50e-9
+WINDOW = 100e-9
+SETTLING_TIME_CONSTANTS = 5
+
+# The -28 dBm comparison is the conv bench at the stretch row's limit, for
+# the comparison only. Its tone starts with the run and its window opens
+# 150 ns later.
+LARGE_SIGNAL_DBM = -28.0
 
 # stretches of the ifbuf run
 IF_LOW_LEVEL = (100e-9, 200e-9)
@@ -46,24 +66,28 @@ class SimulationError(Exception):
     pass
 
 
-def deck(template, header, netlist, parameters=None):
+def deck(template, header, netlist, parameters=None, fields=None):
     """A run deck: the template's title, then the sign-off's header and
-    netlist, then the template. The netlist comes before frontend.sp because
-    ngspice keeps the first definition of a subcircuit, which must be the
-    extracted core."""
+    netlist, then the template with each $FIELD written in. The netlist comes
+    before frontend.sp because ngspice keeps the first definition of a
+    subcircuit, which must be the extracted core."""
     lines = template.read_text().splitlines()
-    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:] if line.strip().lower() != ".end"]
+    body = "\n".join(line.replace("$ROOT", str(ROOT)) for line in lines[1:] if line.strip().lower() != ".end")
+    for name, value in (fields or {}).items():
+        if f"${name}" not in body:
+            raise ValueError(f"{template.name} has no ${name} to write in")
+        body = body.replace(f"${name}", value)
     extra = [f".param {name}={value:.9g}" for name, value in (parameters or {}).items()]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *extra, ".end", ""])
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, *extra, ".end", ""])
 
 
-def simulate(name, folder, header, netlist, parameters=None):
+def simulate(name, folder, header, netlist, parameters=None, fields=None, template=None):
     run = folder / name
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run)
-    (run / "run.sp").write_text(deck(DECKS[name], header, netlist, parameters))
+    (run / "run.sp").write_text(deck(DECKS[template or name], header, netlist, parameters, fields))
     environment = dict(os.environ, PDK="ihp-sg13g2", ROOT=str(ROOT))
     with open(run / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
@@ -82,6 +106,26 @@ def simulate(name, folder, header, netlist, parameters=None):
     return run, int(equations[-1]) if equations else None
 
 
+def ladder():
+    """Level, step time and lead of every rf level of the chain run, the
+    small-signal level first."""
+    levels = [SMALL_SIGNAL_DBM, *LADDER_DBM]
+    steps = [SMALL_SIGNAL_STEP] + [LADDER_START + i * (LEAD + WINDOW) for i in range(len(LADDER_DBM))]
+    leads = [SMALL_SIGNAL_LEAD] + [LEAD] * len(LADDER_DBM)
+    return levels, steps, leads
+
+
+def chain_fields():
+    """The chain deck's rf sources, one a step in series, and its stop time."""
+    levels, steps, leads = ladder()
+    emf = model_fit.available_to_emf(levels)
+    nodes = ["rf_source"] + [f"rf_step{i + 1}" for i in range(len(levels) - 1)] + ["0"]
+    sources = [f"vrf{i + 1} {nodes[i]} {nodes[i + 1]} 0 sin(0 {emf[i] - (emf[i - 1] if i else 0):.9g} {{frf}} "
+               f"{1e9 * steps[i]:.9g}n)" for i in range(len(levels))]
+    stop = steps[-1] + leads[-1] + WINDOW
+    return {"LADDER": "\n".join(sources), "STOP": f"{1e9 * stop:.9g}n"}
+
+
 def numbers(path, count):
     words = path.read_text().split()
     if len(words) != count:
@@ -93,36 +137,65 @@ def numbers(path, count):
 
 
 def chain_blocks(run):
-    """LNA and mixer parameters from the stepped chain run."""
+    """LNA and mixer parameters, fitted at the chain's own knee, from the
+    stepped chain run."""
     rf, lo = numbers(run / "chain_setup.txt", 2)
     data = wrdata.read(run / "chain.txt", CHAIN_NAMES)
     time = data["scale"]
     mix = data["v(xdut.mix_p)"] - data["v(xdut.mix_n)"]
+    output = data["v(if_p)"] - data["v(if_n)"]
     lo_drive = data["v(lo_p)"] - data["v(lo_n)"]
+    mix_common_mode = (data["v(xdut.mix_p)"] + data["v(xdut.mix_n)"]) / 2
+    if_common_mode = (data["v(if_p)"] + data["v(if_n)"]) / 2
 
-    def amplitudes(window):
-        return (abs(spectrum.tone(time, data["v(rf_source)"], rf, *window)),
-                abs(spectrum.tone(time, data["v(rf_in)"], rf, *window)),
-                abs(spectrum.tone(time, data["v(xdut.lna_out)"], rf, *window)),
-                abs(spectrum.tone(time, mix, rf - lo, *window)))
+    # every level's amplitudes
+    levels, steps, leads = ladder()
+    columns = {name: [] for name in ("source", "pin", "lna", "mix", "output", "mix_common_mode", "if_common_mode")}
+    for level, step, lead in zip(levels, steps, leads):
+        if abs(step * rf - round(step * rf)) > 1e-6:
+            raise ValueError(f"the step at {step:g} s does not fall on a whole rf period")
+        window = (step + lead, step + lead + WINDOW)
+        for name, wave, frequency in (("source", data["v(rf_source)"], rf), ("pin", data["v(rf_in)"], rf),
+                                      ("lna", data["v(xdut.lna_out)"], rf), ("mix", mix, rf - lo),
+                                      ("output", output, rf - lo)):
+            columns[name].append(abs(spectrum.tone(time, wave, frequency, *window)))
+        columns["mix_common_mode"].append(spectrum.mean(time, mix_common_mode, *window))
+        columns["if_common_mode"].append(spectrum.mean(time, if_common_mode, *window))
+        expected = model_fit.available_to_emf(level)
+        if abs(columns["source"][-1] / expected - 1) > 0.01:
+            raise ValueError(f"the {level:g} dBm level's source reads {columns['source'][-1]:.4g} V "
+                             f"against {expected:.4g} V")
+    columns = {name: np.array(values) for name, values in columns.items()}
 
-    source_low, pin_low, lna_low, if_low = amplitudes(LOW_LEVEL)
-    _, pin_high, lna_high, if_high = amplitudes(HIGH_LEVEL)
-    common_mode = (data["v(xdut.mix_p)"] + data["v(xdut.mix_n)"]) / 2
-    expected = model_fit.available_to_emf(LOW_DBM)
-    if abs(source_low / expected - 1) > 0.01:
-        raise ValueError(f"the low level's source reads {source_low:.4g} V against {expected:.4g} V")
+    # fit at the knee
+    # The followers are fitted here, where their source is the mixer itself.
+    # The mix nodes then carry some 90 mV of rf and 40 mV of lo beside the if
+    # at tt near the knee, which make the followers slew and cost them 1 dB
+    # that a follower run with the if alone does not show.
+    knee = model_fit.fit_at_knee(levels, columns["pin"], columns["lna"], columns["mix"], columns["output"])
+    lna_a1, lna_a3 = knee["lna"]
+    mixer_gain, mixer_a3 = knee["mixer"]
+    ifbuf_gain, ifbuf_a3 = knee["ifbuf"]
+    fit_level = knee["fit_dbm"]
 
-    lna_a1, lna_a3 = model_fit.cubic_from_levels(pin_low, lna_low, pin_high, lna_high)
-    mixer_gain, mixer_a3 = model_fit.cubic_from_levels(lna_low, if_low, lna_high, if_high)
+    # settling of each step
+    periods = (1 / rf, 1 / lo)
+    settling = {name: model_fit.common_mode_settling(time, wave, steps, leads, WINDOW, periods)
+                for name, wave in (("mix", mix_common_mode), ("if", if_common_mode))}
+
     alone = (LO_ALONE_START, LO_ALONE_START + LO_ALONE_PERIODS / lo)
     lo_pins = abs(spectrum.tone(time, lo_drive, lo, *alone))
     feedthrough = abs(spectrum.tone(time, mix, lo, *alone)) / lo_pins
-    return {"pin_ratio": pin_low / source_low, "lna_a1": lna_a1, "lna_a3": lna_a3,
-            "mixer_gain": mixer_gain, "mixer_a3": mixer_a3, "mixer_feedthrough": feedthrough,
-            "lo_amplitude": lo_pins / 2, "if_low": if_low, "if_high": if_high,
-            "common_mode_low": spectrum.mean(time, common_mode, *LOW_LEVEL),
-            "common_mode_high": spectrum.mean(time, common_mode, *HIGH_LEVEL)}
+    return {"pin_ratio": columns["pin"][0] / columns["source"][0], "lna_a1": lna_a1, "lna_a3": lna_a3,
+            "mixer_gain": mixer_gain, "mixer_a3": mixer_a3, "ifbuf_gain": ifbuf_gain, "ifbuf_a3": ifbuf_a3,
+            "ifbuf_knee_gain_db": 20 * np.log10(knee["at_fit"]["output"] / knee["at_fit"]["mix"]),
+            "mixer_feedthrough": feedthrough,
+            "lo_amplitude": lo_pins / 2, "knee_dbm": knee["knee_dbm"], "fit_dbm": fit_level,
+            "if_low": columns["mix"][0], "if_high": knee["at_fit"]["mix"],
+            "common_mode_low": columns["mix_common_mode"][0],
+            "common_mode_high": model_fit.at_level(levels, columns["mix_common_mode"], fit_level),
+            "ladder": {"levels_dbm": levels, "gains_db": knee["gains_db"], **columns},
+            "settling": settling, "leads": leads}
 
 
 def lna_noise(run, pin_ratio):
@@ -132,8 +205,9 @@ def lna_noise(run, pin_ratio):
 
 
 def ifbuf_blocks(run):
-    """Followers' gain, cubic and pole, and the mixer's output pole, from the
-    ac sweep and the two if levels of the ifbuf run."""
+    """Followers' pole, output common mode and their gain with the if alone
+    at the two levels, and the mixer's output pole, from the ac sweep and the
+    two if levels of the ifbuf run."""
     data = wrdata.read(run / "ifbuf.txt", ["v(mix_p,mix_n)", "v(if_p,if_n)"], complex_values=True)
     frequency = data["scale"]
     _, mixer_pole = model_fit.single_pole(frequency, data["v(mix_p,mix_n)"], INTERMEDIATE)
@@ -143,13 +217,12 @@ def ifbuf_blocks(run):
     time = levels["scale"]
     mix = levels["v(mix_p)"] - levels["v(mix_n)"]
     output = levels["v(if_p)"] - levels["v(if_n)"]
-    amplitudes = [abs(spectrum.tone(time, wave, INTERMEDIATE, *window))
-                  for window in (IF_LOW_LEVEL, IF_HIGH_LEVEL) for wave in (mix, output)]
-    gain, cubic = model_fit.cubic_from_levels(*amplitudes)
-    pole_loss = np.hypot(1, INTERMEDIATE / ifbuf_pole)
+    gains = [20 * np.log10(abs(spectrum.tone(time, output, INTERMEDIATE, *window))
+                           / abs(spectrum.tone(time, mix, INTERMEDIATE, *window)))
+             for window in (IF_LOW_LEVEL, IF_HIGH_LEVEL)]
     if_p, if_n, _ = numbers(run / "ifbuf_op.txt", 3)
-    return {"mixer_pole_hz": mixer_pole, "ifbuf_gain": gain * pole_loss, "ifbuf_a3": cubic * pole_loss,
-            "ifbuf_pole_hz": ifbuf_pole, "ifbuf_common_mode": (if_p + if_n) / 2}
+    return {"mixer_pole_hz": mixer_pole, "ifbuf_pole_hz": ifbuf_pole, "ifbuf_common_mode": (if_p + if_n) / 2,
+            "ifbuf_alone_gain_db": gains[0], "ifbuf_alone_knee_gain_db": gains[1]}
 
 
 def bias_blocks(run):
@@ -189,6 +262,42 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def settling_figures(settling, leads):
+    """Slowest time constant and largest window drift over the steps and
+    the common modes of the chain run. A lead of fewer than five of a step's
+    time constants would leave its window reading a transient, so the run is
+    refused."""
+    slowest, drift = 0.0, 0.0
+    for name, steps in settling.items():
+        if len(steps) != len(leads):
+            raise ValueError(f"the {name} common mode's settling lacks a step")
+        for index, (step, lead) in enumerate(zip(steps, leads)):
+            if SETTLING_TIME_CONSTANTS * step["time_constant"] > lead:
+                raise ValueError(f"the {name} common mode settles with {1e9 * step['time_constant']:.3g} ns after "
+                                 f"step {index + 1}, and its window opens {1e9 * lead:.3g} ns after it, fewer than "
+                                 f"{SETTLING_TIME_CONSTANTS} time constants")
+            slowest = max(slowest, step["time_constant"])
+            drift = max(drift, abs(step["drift"]))
+    return slowest, drift
+
+
+def large_signal_run(run, pin_amplitude):
+    """The transistors' gain and the if common mode's drift across the
+    window of the conv run at LARGE_SIGNAL_DBM. The pin's amplitude must
+    show the level."""
+    transistors = conversion.figures(run)
+    pin = 1e-3 * transistors["if_amplitude_mv"] / 10 ** (transistors["gain_db"] / 20)
+    if abs(pin / pin_amplitude - 1) > 0.05:
+        raise ValueError(f"the {LARGE_SIGNAL_DBM:g} dBm conv run has {1e3 * pin:.4g} mV at the pin against "
+                         f"{1e3 * pin_amplitude:.4g} mV from the chain's pin ratio")
+    rf, lo = numbers(run / "conv_setup.txt", 2)
+    data = wrdata.read(run / "conv.txt", ["v(rf_in)", "v(board_rf)", "v(if_p)", "v(if_n)", "v(lo_p)", "v(lo_n)",
+                                          "v(vdd)", *conversion.SUPPLIES])
+    drift = model_fit.window_drift(data["scale"], (data["v(if_p)"] + data["v(if_n)"]) / 2, conversion.WINDOW,
+                                   (1 / rf, 1 / lo))
+    return transistors["gain_db"], drift
+
+
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -196,12 +305,14 @@ def main():
 
     # block runs and the chain for comparison
     # The followers run last, at the if levels and common modes that the chain
-    # run delivered.
+    # run delivered at its knee.
     with ThreadPoolExecutor(max_workers=3) as pool:
-        chain = pool.submit(simulate, "chain", folder, header, netlist)
+        chain = pool.submit(simulate, "chain", folder, header, netlist, fields=chain_fields())
         comparison = pool.submit(simulate, "conv", folder, header, netlist)
-        bias = pool.submit(simulate, "bias", folder, header, netlist)
+        large_signal = pool.submit(simulate, "large_signal", folder, header, netlist,
+                                   {"prf_dbm": LARGE_SIGNAL_DBM}, template="conv")
         noise_run, _ = simulate("lna_noise", folder, header, netlist)
+        bias_run, _ = simulate("bias", folder, header, netlist)
         chain_run, chain_equations = chain.result()
         if chain_equations is None:
             raise SimulationError("the chain run's log has no equation count")
@@ -211,17 +322,20 @@ def main():
                                 {"mix_common_mode": fit["common_mode_low"],
                                  "mix_common_mode_high": fit["common_mode_high"], "iref_lna_level": iref_lna,
                                  "iref_mix_level": iref_mix, "if_low": fit["if_low"], "if_high": fit["if_high"]})
-        bias_run, _ = bias.result()
         comparison_run, _ = comparison.result()
+        large_signal_run_folder, _ = large_signal.result()
 
     # fit
+    settling_time_constant, window_drift = settling_figures(fit["settling"], fit["leads"])
     fit.update(lna_noise(noise_run, fit["pin_ratio"]))
     fit.update(ifbuf_blocks(ifbuf_run))
     fit.update(bias_blocks(bias_run))
-    # The measured mixer gain is taken at the if, so it is referred back to
-    # dc through the mixer's output pole, which the model applies again.
-    fit["mixer_gain"] *= np.hypot(1, INTERMEDIATE / fit["mixer_pole_hz"])
-    fit["mixer_a3"] *= np.hypot(1, INTERMEDIATE / fit["mixer_pole_hz"])
+    # The measured mixer and follower gains are taken at the if, so they are
+    # referred back to dc through their poles, which the model applies again.
+    for block in ("mixer", "ifbuf"):
+        loss = np.hypot(1, INTERMEDIATE / fit[f"{block}_pole_hz"])
+        fit[f"{block}_gain"] *= loss
+        fit[f"{block}_a3"] *= loss
 
     parameters = {name: fit[name] for name in (
         "lna_a1", "lna_a3", "lna_noise_density", "mixer_gain", "mixer_a3", "mixer_pole_hz",
@@ -234,13 +348,14 @@ def main():
     compile_model(folder, parameters)
 
     # model against the transistors
-    levels = np.concatenate([[COMPARISON_DBM], SWEEP_DBM])
+    levels = np.concatenate([[COMPARISON_DBM, LARGE_SIGNAL_DBM], SWEEP_DBM])
     amplitudes = fit["pin_ratio"] * model_fit.available_to_emf(levels)
     with ThreadPoolExecutor(max_workers=VVP_JOBS) as pool:
         gains = list(pool.map(lambda amplitude: model_gain_db(folder, amplitude), amplitudes))
-    model_gain, sweep = gains[0], np.array(gains[1:])
+    model_gain, model_large_signal_gain, sweep = gains[0], gains[1], np.array(gains[2:])
     ip1db = model_fit.compression_point(SWEEP_DBM, sweep)
     transistors = conversion.figures(comparison_run)
+    transistor_large_signal_gain, large_signal_drift = large_signal_run(large_signal_run_folder, amplitudes[1])
 
     blocks = {
         "lna": {"gain_db": 20 * np.log10(fit["lna_a1"]), "a3_per_v2": fit["lna_a3"] / fit["lna_a1"],
@@ -250,7 +365,8 @@ def main():
                   "pole_mhz": fit["mixer_pole_hz"] / 1e6,
                   "feedthrough_db": 20 * np.log10(fit["mixer_feedthrough"])},
         "ifbuf": {"gain_db": 20 * np.log10(fit["ifbuf_gain"]), "a3_per_v2": fit["ifbuf_a3"] / fit["ifbuf_gain"],
-                  "pole_mhz": fit["ifbuf_pole_hz"] / 1e6,
+                  "pole_mhz": fit["ifbuf_pole_hz"] / 1e6, "knee_gain_db": fit["ifbuf_knee_gain_db"],
+                  "alone_gain_db": fit["ifbuf_alone_gain_db"], "alone_knee_gain_db": fit["ifbuf_alone_knee_gain_db"],
                   "common_mode_v": fit["ifbuf_common_mode"]},
         "bias": {"supply_threshold_v": fit["bias_threshold"], "supply_delay_ns": 1e9 * fit["bias_supply_delay"],
                  "supply_tau_ns": 1e9 * fit["bias_supply_tau"], "enable_delay_ns": 1e9 * fit["bias_enable_delay"],
@@ -258,15 +374,29 @@ def main():
     }
     figures = {"gain_db": model_gain, "transistor_gain_db": transistors["gain_db"],
                "gain_error_db": abs(model_gain - transistors["gain_db"]), "ip1db_dbm": ip1db,
+               "chain_ip1db_dbm": fit["knee_dbm"], "chain_fit_dbm": fit["fit_dbm"],
+               "large_signal_gain_db": model_large_signal_gain,
+               "transistor_large_signal_gain_db": transistor_large_signal_gain,
+               "large_signal_gain_error_db": abs(model_large_signal_gain - transistor_large_signal_gain),
+               "chain_settling_ns": 1e9 * settling_time_constant, "chain_window_drift_mv": 1e3 * window_drift,
+               "large_signal_window_drift_mv": 1e3 * abs(large_signal_drift),
                "chain_circuit_equations": chain_equations}
+    ladder_record = {name: [float(value) for value in values] for name, values in fit["ladder"].items()}
+    ladder_record["settling"] = {name: [{key: float(value) for key, value in step.items()} for step in steps]
+                                 for name, steps in fit["settling"].items()}
     record = {"corner": corner, "figures": figures, "blocks": blocks, "parameters": parameters,
-              "curve": [[float(level), float(gain)] for level, gain in zip(SWEEP_DBM, sweep)]}
+              "curve": [[float(level), float(gain)] for level, gain in zip(SWEEP_DBM, sweep)],
+              "chain": ladder_record}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
+    # A compression point that is not found prints nothing, so that its row
+    # reads unmeasured.
+    unfound = {"ip1db_dbm": f"the model's gain stays within 1 dB up to {SWEEP_DBM[-1]:g} dBm",
+               "chain_ip1db_dbm": f"the chain's gain stays within 1 dB up to {LADDER_DBM[-1]:g} dBm, "
+                                  f"so the model is fitted there"}
     for name, value in figures.items():
         if value is None:
-            # A model that never compresses prints no ip1db, so that its row reads unmeasured.
-            print(f"model: the model's gain stays within 1 dB up to {SWEEP_DBM[-1]:g} dBm", file=sys.stderr)
+            print(f"model: {unfound[name]}", file=sys.stderr)
         else:
             show(name, value)
     for block, values in blocks.items():

@@ -75,20 +75,142 @@ def compression_point(levels_dbm, gains_db):
     lowest level, by linear interpolation. None when it never does."""
     levels = np.asarray(levels_dbm, dtype=float)
     gains = np.asarray(gains_db, dtype=float)
-    if levels.shape != gains.shape or levels.size < 2:
+    if levels.shape != gains.shape or levels.ndim != 1:
+        raise ValueError("a sweep needs two levels or more, each with one gain")
+    order = np.argsort(levels)
+    found = knee(levels[order], gains[order])
+    return None if found is None else found[0]
+
+
+def knee(levels_dbm, gains_db, drop_db=1.0):
+    """Level at which the gain of a rising ladder first falls drop_db below
+    its gain at the first level, interpolated linearly between the two levels
+    that straddle it, with the index of the upper one. None when the gain
+    never falls that far."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if levels.shape != gains.shape or levels.ndim != 1 or levels.size < 2:
         raise ValueError("a sweep needs two levels or more, each with one gain")
     if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(gains)):
         raise ValueError("the sweep holds a level or gain that is not finite")
-    order = np.argsort(levels)
-    levels, gains = levels[order], gains[order]
     if np.any(np.diff(levels) <= 0):
-        raise ValueError("the sweep repeats a level")
-    target = gains[0] - 1
+        raise ValueError("the sweep's levels must rise, each once")
+    target = gains[0] - drop_db
     below = np.flatnonzero(gains <= target)
     if below.size == 0:
         return None
-    i = below[0]
-    return float(levels[i - 1] + (target - gains[i - 1]) * (levels[i] - levels[i - 1]) / (gains[i] - gains[i - 1]))
+    i = int(below[0])
+    level = levels[i - 1] + (target - gains[i - 1]) * (levels[i] - levels[i - 1]) / (gains[i] - gains[i - 1])
+    return float(level), i
+
+
+def at_level(levels_dbm, values, level_dbm, logarithmic=False):
+    """Value at level_dbm, interpolated linearly between the two levels of the
+    ladder around it. Amplitudes are interpolated in dB (logarithmic)."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.shape != values.shape or levels.ndim != 1 or levels.size < 2:
+        raise ValueError("interpolation needs two levels or more, each with one value")
+    if not np.all(np.isfinite(values)) or (logarithmic and np.any(values <= 0)):
+        raise ValueError("interpolation needs finite values, and positive ones for amplitudes")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("the ladder's levels must rise, each once")
+    if not levels[0] <= level_dbm <= levels[-1]:
+        raise ValueError(f"{level_dbm:g} dBm lies outside the ladder")
+    if logarithmic:
+        return float(np.exp(np.interp(level_dbm, levels, np.log(values))))
+    return float(np.interp(level_dbm, levels, values))
+
+
+def fit_at_knee(levels_dbm, pin, lna, mix, output, drop_db=1.0):
+    """Held cubics of the lna, the mixer and the followers through the first
+    level of a rising ladder and the level where the chain's gain, output
+    over pin, has fallen drop_db below its first value. The amplitudes at that knee are
+    interpolated between the two levels that straddle it. A chain that never
+    falls that far is fitted at the ladder's top level, and its knee is None."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in (pin, lna, mix, output)]
+    if any(column.shape != levels.shape for column in columns):
+        raise ValueError("every amplitude needs one value at each level of the ladder")
+    if not all(np.all(np.isfinite(column)) and np.all(column > 0) for column in columns):
+        raise ValueError("the ladder's amplitudes must be positive and finite")
+    pin, lna, mix, output = columns
+    gains = 20 * np.log10(output / pin)
+    found = knee(levels, gains, drop_db)
+    level = levels[-1] if found is None else found[0]
+    at = {name: at_level(levels, column, level, logarithmic=True)
+          for name, column in zip(("pin", "lna", "mix", "output"), columns)}
+    return {"knee_dbm": None if found is None else found[0], "fit_dbm": float(level),
+            "gains_db": gains, "at_fit": at,
+            "lna": cubic_from_levels(pin[0], lna[0], at["pin"], at["lna"]),
+            "mixer": cubic_from_levels(lna[0], mix[0], at["lna"], at["mix"]),
+            "ifbuf": cubic_from_levels(mix[0], output[0], at["mix"], at["output"])}
+
+
+def running_mean(time, value, period):
+    """Mean of a waveform over the period before each instant, from its
+    trapezoidal integral. The first period holds the first full mean."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2 or time[-1] - time[0] <= period:
+        raise ValueError("the waveform must be longer than the period of its mean")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    earlier = np.clip(time - period, time[0], None)
+    mean = (integral - np.interp(earlier, time, integral)) / period
+    mean[time < time[0] + period] = mean[np.searchsorted(time, time[0] + period)]
+    return mean
+
+
+def smoothed(time, value, periods):
+    """A waveform averaged over each of `periods` in turn, which takes off
+    the tones of those periods and their harmonics."""
+    smooth = np.asarray(value, dtype=float)
+    for period in periods:
+        smooth = running_mean(time, smooth, period)
+    return smooth
+
+
+def window_drift(time, value, window, periods):
+    """Change of a waveform, smoothed over `periods`, from the start of a
+    window to its end. A window of whole periods of everything the circuit
+    runs at reads no change in the steady state."""
+    time = np.asarray(time, dtype=float)
+    start, stop = window
+    if start < time[0] + sum(periods) or stop > time[-1]:
+        raise ValueError(f"the window {start:g} to {stop:g} s does not lie inside the run")
+    smooth = smoothed(time, value, periods)
+    return float(np.interp(stop, time, smooth) - np.interp(start, time, smooth))
+
+
+def common_mode_settling(time, value, steps, leads, repeat, periods, floor=0.5e-3):
+    """How a quantity that repeats every `repeat` seconds in the steady state
+    settles after each step of a ladder whose windows open a lead after it.
+    The waveform is first smoothed over `periods`. The distance of each
+    instant from the same instant one repeat later then shows only the
+    transient: it starts near the whole step and dies with it. For each step
+    this gives the shift, the time the distance takes to fall for good below
+    1/e of its start or `floor`, whichever is larger, and the drift across
+    the window that opens a lead after the step. The floor keeps a step that
+    hardly moves the common mode from timing the residue of the smoothing."""
+    time = np.asarray(time, dtype=float)
+    if len(steps) != len(leads) or not len(steps):
+        raise ValueError("every step needs its lead")
+    smooth = smoothed(time, value, periods)
+    results = []
+    for step, lead in zip(steps, leads):
+        if step < time[0] + sum(periods) or step + lead + repeat > time[-1]:
+            raise ValueError(f"the step at {step:g} s and its window do not lie inside the run")
+        moments = time[(time >= step) & (time <= step + lead)]
+        if moments.size < 2:
+            raise ValueError(f"the run holds fewer than two points in the lead after {step:g} s")
+        distance = np.interp(moments + repeat, time, smooth) - np.interp(moments, time, smooth)
+        shift = float(distance[0])
+        band = max(abs(shift) / np.e, floor)
+        outside = np.flatnonzero(np.abs(distance) > band)
+        settled = 0.0 if outside.size == 0 else float(moments[outside[-1]] - step)
+        drift = float(np.interp(step + lead + repeat, time, smooth) - np.interp(step + lead, time, smooth))
+        results.append({"shift": shift, "time_constant": settled, "drift": drift})
+    return results
 
 
 def single_pole(frequency, response, reference):

@@ -1,5 +1,5 @@
-model block run of the lna and mixer, the lo alone and then two rf levels
-.param frf=2.44g flo=2.43g low_dbm=-45 high_dbm=-22
+model block run of the lna and mixer, the lo alone and then a ladder of rf levels
+.param frf=2.44g flo=2.43g
 .csparam frf={frf}
 .csparam flo={flo}
 .include $ROOT/circuits/frontend.sp
@@ -22,12 +22,12 @@ ven en 0 {vdd}
 vib1 ib1 0 {vdd}
 vib0 ib0 0 0
 
-* rf steps
-* No tone until 200 ns, low_dbm from 200 ns and high_dbm from 350 ns, each
-* available from 50 ohm. The two sources add in series, and both steps fall
-* on whole rf periods, so the tone keeps its phase across them.
-vrf_low rf_source rf_high 0 sin(0 {2*sqrt(100*10**(low_dbm/10-3))} {frf} 200n)
-vrf_high rf_high 0 0 sin(0 {2*sqrt(100*10**(high_dbm/10-3)) - 2*sqrt(100*10**(low_dbm/10-3))} {frf} 350n)
+* rf ladder
+* No tone until the first step, then one series source for each step of the
+* ladder, written in place of the next line by the model bench. Each source
+* adds the difference of the available EMF from the step below, and every
+* step falls on a whole rf period, so the tone keeps its phase across them.
+$LADDER
 rrf rf_source board_rf 50
 
 * lo in antiphase, 0.3 V peak a side through 50 ohm
@@ -39,9 +39,9 @@ rlo_n lo_source_n lo_n 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(rf_source) v(rf_in) v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n) v(lo_p) v(lo_n)
-tran 5p 500n 0 5p
-wrdata chain.txt v(rf_source) v(rf_in) v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n) v(lo_p) v(lo_n)
+save v(rf_source) v(rf_in) v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n) v(lo_p) v(lo_n) v(if_p) v(if_n)
+tran 5p $STOP 0 5p
+wrdata chain.txt v(rf_source) v(rf_in) v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n) v(lo_p) v(lo_n) v(if_p) v(if_n)
 echo $&frf $&flo > chain_setup.txt
 rusage equations
 .endc
