@@ -131,10 +131,11 @@ datasheet: venv build/layout/core.gds build/signoff/frontend/spec/table.md build
 op-table:
 	python3 scripts/op_table.py > doc/operating_point.md
 
-# Outside CI, 72 extracted conv runs of about 200 s each. JOBS reaches the
-# script only when set on the command line or in the environment, so the
-# sweep's own default of 6 holds otherwise. A failed run is written into the
-# report and then fails the target.
+# Outside CI, 92 extracted conv runs, every corner from -45 to -15 dBm, of 90
+# to 145 s each at tt. The recipe gives no --corners or --levels, so the target
+# always runs the whole sweep. JOBS reaches the script only when set on the
+# command line or in the environment, so the sweep's own default of 6 holds
+# otherwise. A failed run is written into the report and then fails the target.
 p1db-sweep: venv build/extracted/core.spice
 	@python3 scripts/p1db_sweep.py run; status=$$?; \
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \

@@ -1,3 +1,4 @@
+import argparse
 import csv
 import json
 import math
@@ -11,14 +12,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
+DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-LEVELS = [-45.0, -40.0] + [float(level) for level in range(-35, -19)]
+LEVELS = [-45.0, -40.0] + [float(level) for level in range(-35, -14)]
 SMALL_SIGNAL_DBM = -45.0
 COMPRESSION_DB = 1.0
+FIGURES = ["gain_db", "if_amplitude_mv"]
 JOBS = 6
 RECORD = "sweep.json"
 NETLIST = "the extracted core with the schematic bias block and IF followers"
 GENERATOR = "make p1db-sweep (scripts/p1db_sweep.py)"
+
 
 @dataclass
 class Compression:
@@ -26,6 +30,29 @@ class Compression:
     p1db_dbm: float | None = None
     above_dbm: float | None = None
     unknown: str | None = None
+
+
+@dataclass
+class Fall:
+    below_dbm: float
+    level_dbm: float
+    fall_db: float
+    # a failed run lies between the two levels compared
+    across_failure: bool = False
+
+
+@dataclass
+class Rise:
+    first_fall: Fall | None = None
+    largest_fall: Fall | None = None
+    failed: tuple | None = None
+    worked: int = 0
+
+    @property
+    def rising(self):
+        if self.first_fall:
+            return False
+        return None if self.failed else True
 
 
 @dataclass
@@ -58,7 +85,7 @@ def last_error_line(log):
 
 
 def parse_output(returncode, stdout, stderr, log=""):
-    """The gain of one run, or None and the reason it failed."""
+    """The figures of one run, or None and the reason it failed."""
     if returncode != 0:
         messages = [line.strip() for line in stderr.splitlines() if line.startswith("measure: ")]
         if messages:
@@ -73,18 +100,23 @@ def parse_output(returncode, stdout, stderr, log=""):
             return None, f"scripts/sim was stopped by signal {-returncode}"
         return None, f"scripts/sim exited with {returncode} and printed nothing"
 
-    values = re.findall(r"^gain_db = (.*)$", stdout, re.MULTILINE)
-    if not values:
-        return None, "no gain_db line in the output"
-    if len(values) > 1:
-        return None, f"{len(values)} gain_db lines in the output"
-    try:
-        gain = float(values[0])
-    except ValueError:
-        return None, f"gain_db is not a number: '{values[0].strip()}'"
-    if not math.isfinite(gain):
-        return None, f"gain_db is not finite: '{values[0].strip()}'"
-    return gain, None
+    figures = {}
+    for name in FIGURES:
+        values = re.findall(rf"^{name} = (.*)$", stdout, re.MULTILINE)
+        if not values:
+            return None, f"no {name} line in the output"
+        if len(values) > 1:
+            return None, f"{len(values)} {name} lines in the output"
+        try:
+            value = float(values[0])
+        except ValueError:
+            return None, f"{name} is not a number: '{values[0].strip()}'"
+        if not math.isfinite(value):
+            return None, f"{name} is not finite: '{values[0].strip()}'"
+        figures[name] = value
+    if figures["if_amplitude_mv"] <= 0:
+        return None, f"if_amplitude_mv is not positive: {figures['if_amplitude_mv']:g}"
+    return figures, None
 
 
 def read_run(corner, level, build=BUILD):
@@ -162,6 +194,30 @@ def find_p1db(points, small_signal_dbm=SMALL_SIGNAL_DBM, drop_db=COMPRESSION_DB)
     return Compression(small_signal, above_dbm=levels[-1])
 
 
+def find_rise(points):
+    """Whether the IF amplitude at each level is at least the one at the level
+    below it, from (level, amplitude, reason) points, amplitude None for a
+    failed level. A fall is named at the higher of its two levels."""
+    points = sorted(points, key=lambda point: point[0])
+    levels = [point[0] for point in points]
+    if not points:
+        raise ValueError("the curve is empty")
+    if len(set(levels)) != len(levels):
+        raise ValueError("a level appears twice in the curve")
+    falls, previous, failed, gap = [], None, None, False
+    for level, amplitude, reason in points:
+        if amplitude is None:
+            failed = failed or (level, reason)
+            gap = True
+            continue
+        if previous and amplitude < previous[1]:
+            falls.append(Fall(previous[0], level, 20 * math.log10(previous[1] / amplitude), gap))
+        previous, gap = (level, amplitude), False
+    return Rise(falls[0] if falls else None,
+                max(falls, key=lambda fall: fall.fall_db) if falls else None, failed,
+                sum(amplitude is not None for _, amplitude, _ in points))
+
+
 def read_model(path):
     try:
         data = json.loads(Path(path).read_text())
@@ -208,24 +264,32 @@ def git_state():
     return commit, not status.strip()
 
 
-def settings(environment):
-    corners = environment.get("P1DB_CORNERS", "").replace(",", " ").split() or list(CORNERS)
+def settings(corners_text=None, levels_text=None, environment=os.environ):
+    corners = (corners_text or "").replace(",", " ").split() or list(CORNERS)
     unknown = [corner for corner in corners if corner not in CORNERS]
     if unknown:
-        raise ValueError(f"P1DB_CORNERS: {' '.join(unknown)} is not one of {' '.join(CORNERS)}")
-    words = environment.get("P1DB_LEVELS", "").replace(",", " ").split()
+        raise ValueError(f"--corners: {' '.join(unknown)} is not one of {' '.join(CORNERS)}")
+    words = (levels_text or "").replace(",", " ").split()
     try:
         levels = [float(word) for word in words] or list(LEVELS)
     except ValueError:
-        raise ValueError(f"P1DB_LEVELS: '{environment['P1DB_LEVELS']}' is not a list of levels in dBm") from None
+        raise ValueError(f"--levels: '{levels_text}' is not a list of levels in dBm") from None
     if not all(math.isfinite(level) for level in levels) or len(set(levels)) != len(levels):
-        raise ValueError("P1DB_LEVELS: every level must be a finite number, given once")
+        raise ValueError("--levels: every level must be a finite number, given once")
     if SMALL_SIGNAL_DBM not in levels:
-        raise ValueError(f"P1DB_LEVELS must include {level_text(SMALL_SIGNAL_DBM)} dBm, the small-signal level")
+        raise ValueError(f"--levels must include {level_text(SMALL_SIGNAL_DBM)} dBm, the small-signal level")
     text = environment.get("JOBS", "") or str(JOBS)
     if not text.isdigit() or int(text) < 1:
         raise ValueError(f"JOBS: '{text}' is not a positive whole number")
     return list(dict.fromkeys(corners)), sorted(levels), int(text)
+
+
+def full_sweep(corners, levels):
+    return sorted(corners, key=CORNERS.index) == CORNERS and sorted(levels) == LEVELS
+
+
+def series(curve, name):
+    return [(level, None if figures is None else figures[name], reason) for level, figures, reason in curve]
 
 
 def run_one(corner, level, commit, clean):
@@ -255,12 +319,13 @@ def run(corners, levels, jobs):
         futures = {pool.submit(run_one, corner, level, commit, clean): (corner, level) for corner, level in tasks}
         for future in as_completed(futures):
             corner, level = futures[future]
-            gain, reason = future.result()
-            if gain is None:
+            figures, reason = future.result()
+            if figures is None:
                 failures += 1
                 print(f"{corner} {level_text(level)} dBm: failed: {reason}", flush=True)
             else:
-                print(f"{corner} {level_text(level)} dBm: gain_db = {gain:.6g}", flush=True)
+                print(f"{corner} {level_text(level)} dBm: "
+                      + ", ".join(f"{name} = {figures[name]:.6g}" for name in FIGURES), flush=True)
     print(f"{failures} of {len(tasks)} runs failed")
     return 1 if failures else 0
 
@@ -271,7 +336,7 @@ def join(words):
 
 def describe_levels(levels):
     if levels == LEVELS:
-        return "-45 and -40 dBm and then -35 to -20 dBm in 1 dB steps"
+        return "-45 and -40 dBm and then -35 to -15 dBm in 1 dB steps"
     return join([level_text(level) for level in levels]) + " dBm"
 
 
@@ -291,72 +356,125 @@ def p1db_text(compression):
     return f"{compression.p1db_dbm:.2f} dBm"
 
 
-def write_csv(path, comment, corners, levels, curves):
+def distance_text(compression, model):
+    if model.p1db_dbm is None or compression.unknown:
+        return "unknown"
+    if compression.p1db_dbm is None:
+        return f"more than {compression.above_dbm - model.p1db_dbm:.2f} dB"
+    return f"{compression.p1db_dbm - model.p1db_dbm:.2f} dB"
+
+
+def fall_place(fall):
+    if fall.across_failure:
+        return f"between {level_text(fall.below_dbm)} and {level_text(fall.level_dbm)} dBm"
+    return f"at {level_text(fall.level_dbm)} dBm"
+
+
+def rise_text(rise):
+    if rise.rising:
+        return "yes"
+    if not rise.worked:
+        return "unknown, every run failed"
+    if rise.rising is None:
+        return f"unknown, no fall seen, but the run at {level_text(rise.failed[0])} dBm failed"
+    first, largest = rise.first_fall, rise.largest_fall
+    text = f"no, first falls {fall_place(first)}, largest fall {largest.fall_db:.2f} dB {fall_place(largest)}"
+    if rise.failed and rise.failed[0] < first.below_dbm:
+        text += f", and the failed run at {level_text(rise.failed[0])} dBm may hide an earlier fall"
+    return text
+
+
+def write_csv(path, comment, corners, curves):
+    # scripts/datasheet.py reads this file and requires exactly these columns
     with open(path, "w", newline="") as handle:
         handle.write(f"# {comment}\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["corner", "available_dbm", "gain_db", "status"])
         for corner in corners:
-            for level, gain, reason in curves[corner]:
+            for level, gain, reason in series(curves[corner], "gain_db"):
                 if gain is None:
                     writer.writerow([corner, level_text(level), "", f"failed: {reason}"])
                 else:
                     writer.writerow([corner, level_text(level), f"{gain:.6g}", "ok"])
 
 
-def write_plot(path, comment, corners, curves, results, models):
+def write_plot(path, comment, corners, curves, results, rises, models):
     import matplotlib
     matplotlib.use("Agg")
-    from matplotlib import pyplot
+    from matplotlib import pyplot, ticker
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=100)
+    figure, (gain_axes, if_axes) = pyplot.subplots(1, 2, figsize=(10, 4.2), dpi=100, sharex=True)
     for index, corner in enumerate(corners):
         colour = f"C{index}"
         # a failed level leaves a gap in the line
         levels = [level for level, _, _ in curves[corner]]
-        gains = [math.nan if gain is None else gain for _, gain, _ in curves[corner]]
-        axes.plot(levels, gains, color=colour, marker="o", markersize=3, linewidth=1.2, label=corner)
+        gains = [math.nan if gain is None else gain for _, gain, _ in series(curves[corner], "gain_db")]
+        amplitudes = [math.nan if amplitude is None else amplitude
+                      for _, amplitude, _ in series(curves[corner], "if_amplitude_mv")]
+        gain_axes.plot(levels, gains, color=colour, marker="o", markersize=3, linewidth=1.2, label=corner)
         compression = results[corner]
         if compression.p1db_dbm is not None:
-            axes.plot(compression.p1db_dbm, compression.small_signal_db - COMPRESSION_DB, color=colour,
-                      marker="x", markersize=8, linestyle="none")
+            gain_axes.plot(compression.p1db_dbm, compression.small_signal_db - COMPRESSION_DB, color=colour,
+                           marker="x", markersize=8, linestyle="none")
         if models[corner].curve:
-            axes.plot(*zip(*models[corner].curve), color=colour, linestyle="--", linewidth=1.0,
-                      label=f"{corner} model")
-    axes.set_xlabel("available input power (dBm)")
-    axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("conversion gain, extracted core, x at the input P1dB", fontsize=10)
-    axes.grid(True, linewidth=0.4, alpha=0.6)
-    if axes.get_legend_handles_labels()[0]:
-        axes.legend(fontsize=8, ncol=2)
+            gain_axes.plot(*zip(*models[corner].curve), color=colour, linestyle="--", linewidth=1.0,
+                           label=f"{corner} model")
+        if_axes.plot(levels, amplitudes, color=colour, marker="o", markersize=3, linewidth=1.2, label=corner)
+        fall = rises[corner].first_fall
+        if fall:
+            if_axes.plot(fall.level_dbm, amplitudes[levels.index(fall.level_dbm)], color=colour, marker="v",
+                         markersize=8, linestyle="none")
+    gain_axes.set_ylabel("conversion gain (dB)")
+    gain_axes.set_title("conversion gain, x at the input P1dB", fontsize=10)
+    if_axes.set_yscale("log")
+    if_axes.yaxis.set_major_locator(ticker.LogLocator(subs=(1.0, 2.0, 3.0, 5.0, 7.0)))
+    if_axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    if_axes.yaxis.set_minor_formatter(ticker.NullFormatter())
+    if_axes.set_ylabel("differential IF amplitude (mV)")
+    if_axes.set_title("IF amplitude, triangle at the first fall", fontsize=10)
+    for axes in (gain_axes, if_axes):
+        axes.set_xlabel("available input power (dBm)")
+        axes.grid(True, which="both", linewidth=0.4, alpha=0.6)
+    if gain_axes.get_legend_handles_labels()[0]:
+        gain_axes.legend(fontsize=8, ncol=2)
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": GENERATOR, "Comment": comment})
     pyplot.close(figure)
 
 
-def page(comment, corners, levels, curves, results, models, provenance):
+def page(comment, corners, levels, curves, results, rises, models, provenance):
     runs = len(corners) * len(levels)
+    top = level_text(levels[-1])
     lines = [f"<!-- {comment} -->", "# Input P1dB sweep", "",
              f"The conversion-gain bench ran on {NETLIST} at {'the corner' if len(corners) == 1 else 'the corners'} "
              f"{join(corners)}, with "
              f"`scripts/sim --extracted conv CORNER prf_dbm=LEVEL`. The RF tone's available power from the "
              f"50 ohm source was {describe_levels(levels)}, {runs} runs in all. "
              f"The runs were made at {describe_provenance(provenance)}. "
-             "The gain of every run is in `p1db_sweep.csv` beside this page.", "",
+             "The gain of every run is in `p1db_sweep.csv` beside this page, and its IF amplitude in the "
+             "table under IF amplitude.", "",
              f"The input P1dB is the available power at which the gain has fallen {COMPRESSION_DB:g} dB below "
              f"the small-signal gain, the gain at {level_text(SMALL_SIGNAL_DBM)} dBm. It is interpolated "
              "linearly between the two neighbouring levels that straddle it. The model's P1dB is "
              "`figures.ip1db_dbm` of `build/signoff/frontend/spec/model/CORNER/model.json` from the last "
              "sign-off run, as found when this page was written.", "",
+             f"The IF output rises up to {top} dBm when the differential IF tone amplitude of each run "
+             "(`if_amplitude_mv` of the conv measurement) is at least the one at the level below it. "
+             "A fall is named at the higher of the two levels and given in dB. A failed run leaves the "
+             "levels either side of it compared with each other.", "",
              "## Results", "",
-             "| corner | small-signal gain | transistor P1dB | model P1dB |", "|---|---|---|---|"]
+             f"| corner | small-signal gain | transistor P1dB | model P1dB | transistors minus model "
+             f"| IF rising up to {top} dBm |",
+             "|---|---|---|---|---|---|"]
     for corner in corners:
         compression, model = results[corner], models[corner]
         small_signal = "unknown" if compression.small_signal_db is None else f"{compression.small_signal_db:.2f} dB"
         model_text = model.p1db_problem or f"{model.p1db_dbm:.2f} dBm"
-        lines.append(f"| {corner} | {small_signal} | {p1db_text(compression)} | {model_text} |")
-    lines += ["", "![conversion gain against available input power](p1db_sweep.png)", "",
-              "The transistor curves are solid, with a cross at the input P1dB, and the model curves are dashed."]
+        lines.append(f"| {corner} | {small_signal} | {p1db_text(compression)} | {model_text} "
+                     f"| {distance_text(compression, model)} | {rise_text(rises[corner])} |")
+    lines += ["", "![conversion gain and IF amplitude against available input power](p1db_sweep.png)", "",
+              "The transistor curves are solid, with a cross at the input P1dB and a triangle at the IF "
+              "amplitude's first fall, and the model curves are dashed."]
     # a missing model.json already shows in the table
     curve_problems = [(corner, models[corner].curve_problem) for corner in corners
                       if models[corner].curve is None and models[corner].curve_problem != models[corner].p1db_problem]
@@ -364,7 +482,16 @@ def page(comment, corners, levels, curves, results, models, provenance):
         lines += ["", "| corner | model curve |", "|---|---|"]
         lines += [f"| {corner} | {problem} |" for corner, problem in curve_problems]
 
-    failed = [(corner, level, reason) for corner in corners for level, gain, reason in curves[corner] if gain is None]
+    lines += ["", "## IF amplitude", "", "Differential IF tone amplitude in mV, failed where the run failed.", "",
+              "| available power | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    amplitudes = {corner: series(curves[corner], "if_amplitude_mv") for corner in corners}
+    for index, level in enumerate(levels):
+        cells = ["failed" if amplitudes[corner][index][1] is None else f"{amplitudes[corner][index][1]:.1f}"
+                 for corner in corners]
+        lines.append(f"| {level_text(level)} dBm | " + " | ".join(cells) + " |")
+
+    failed = [(corner, level, reason) for corner in corners for level, figures, reason in curves[corner]
+              if figures is None]
     lines += ["", "## Failed runs", ""]
     if failed:
         lines += ["| corner | available power | reason |", "|---|---|---|"]
@@ -376,7 +503,8 @@ def page(comment, corners, levels, curves, results, models, provenance):
 
 def report(corners, levels, out, build=BUILD):
     curves = {corner: [(level, *read_run(corner, level, build)) for level in levels] for corner in corners}
-    results = {corner: find_p1db(curves[corner]) for corner in corners}
+    results = {corner: find_p1db(series(curves[corner], "gain_db")) for corner in corners}
+    rises = {corner: find_rise(series(curves[corner], "if_amplitude_mv")) for corner in corners}
     models = {corner: read_model(model_path(corner, build)) for corner in corners}
     provenance = [state for corner in corners for level in levels
                   if (state := read_provenance(corner, level, build)) is not None]
@@ -385,52 +513,71 @@ def report(corners, levels, out, build=BUILD):
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    write_csv(out / "p1db_sweep.csv", comment, corners, levels, curves)
-    (out / "p1db_sweep.md").write_text(page(comment, corners, levels, curves, results, models, provenance))
-    write_plot(out / "p1db_sweep.png", comment, corners, curves, results, models)
+    write_csv(out / "p1db_sweep.csv", comment, corners, curves)
+    (out / "p1db_sweep.md").write_text(page(comment, corners, levels, curves, results, rises, models, provenance))
+    write_plot(out / "p1db_sweep.png", comment, corners, curves, results, rises, models)
 
-    failures = sum(gain is None for corner in corners for _, gain, _ in curves[corner])
+    failures = sum(figures is None for corner in corners for _, figures, _ in curves[corner])
     for corner in corners:
         compression, model = results[corner], models[corner]
         small_signal = "unknown" if compression.small_signal_db is None else f"{compression.small_signal_db:.2f} dB"
         print(f"{corner}: small-signal gain {small_signal}, input P1dB {p1db_text(compression)}, "
-              f"model {model.p1db_problem or f'{model.p1db_dbm:.2f} dBm'}")
+              f"model {model.p1db_problem or f'{model.p1db_dbm:.2f} dBm'}, "
+              f"IF rising up to {level_text(levels[-1])} dBm: {rise_text(rises[corner])}")
     print(f"{failures} of {len(corners) * len(levels)} runs failed, wrote p1db_sweep.csv, .md and .png in {out}")
     return 0
 
 
-USAGE = """\
-usage: scripts/p1db_sweep.py run
-       scripts/p1db_sweep.py report [FOLDER]
-
+DESCRIPTION = """\
 run     runs the conv bench on the extracted core at every corner and input
         level, JOBS at a time (6 unless JOBS is set), keeps going past a failed
         run, and records each run's output as sweep.json in its folder under
         build/sim/CORNER-extracted/. It exits 1 when a run failed.
 report  writes p1db_sweep.csv, p1db_sweep.md and p1db_sweep.png into FOLDER
-        (doc unless given) from the recorded runs, without running anything
+        (doc unless given) from the recorded runs, without running anything.
+"""
 
-P1DB_CORNERS (tt ss_hot ss_cold ff_cold) and P1DB_LEVELS (-45 -40 and -35 to
--20 dBm in 1 dB steps) limit both steps to fewer corners and levels, given as
+EPILOG = """\
+--corners and --levels limit a trial to fewer corners and levels, given as
 words separated by spaces or commas. The levels must include -45 dBm, the
-small-signal level. For example
+small-signal level. The report of a trial goes to a folder of its own, because
+doc/p1db_sweep.md is written only from the full sweep. For example
 
-  JOBS=2 P1DB_CORNERS=tt P1DB_LEVELS="-45 -30 -20" scripts/p1db_sweep.py run
+  JOBS=2 scripts/p1db_sweep.py run --corners tt --levels="-45 -25 -24 -15"
+  scripts/p1db_sweep.py report --corners tt --levels="-45 -25 -24 -15" build/trial
 """
 
 
+def arguments_parser():
+    parser = argparse.ArgumentParser(prog="scripts/p1db_sweep.py", description=DESCRIPTION, epilog=EPILOG,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    steps = parser.add_subparsers(dest="step", required=True)
+    for name in ("run", "report"):
+        step = steps.add_parser(name, epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
+        step.add_argument("--corners", help=f"corners of a trial, of {' '.join(CORNERS)}")
+        step.add_argument("--levels", help="available input powers of a trial in dBm, -45 among them")
+        if name == "report":
+            step.add_argument("folder", nargs="?", type=Path, default=DOC, help="where the report goes (doc)")
+    return parser
+
+
 def main(arguments, environment=os.environ):
-    if not arguments or arguments[0] not in ("run", "report") or len(arguments) > (2 if arguments[0] == "report" else 1):
-        print(USAGE, end="", file=sys.stderr)
-        return 2
     try:
-        corners, levels, jobs = settings(environment)
+        options = arguments_parser().parse_args(arguments)
+    except SystemExit as exit:
+        return exit.code
+    try:
+        corners, levels, jobs = settings(options.corners, options.levels, environment)
     except ValueError as error:
         print(f"p1db_sweep: {error}", file=sys.stderr)
         return 2
-    if arguments[0] == "run":
+    if options.step == "run":
         return run(corners, levels, jobs)
-    return report(corners, levels, arguments[1] if len(arguments) == 2 else ROOT / "doc")
+    if not full_sweep(corners, levels) and options.folder.resolve() == DOC.resolve():
+        print("p1db_sweep: doc/p1db_sweep.md is written only from the full sweep, "
+              "so a report of fewer corners or levels needs a folder of its own", file=sys.stderr)
+        return 2
+    return report(corners, levels, options.folder, BUILD)
 
 
 if __name__ == "__main__":
