@@ -239,7 +239,7 @@ netlists, and the plan's sections on the RF port, the large-signal path and
 the rest of the chip were then reviewed once by a reviewer who had no part in
 them. The two findings below are closed by the project's own extraction and
 the ESD at the pins. E2, E3 and L2 to L5 belong to the large-signal path and
-to the rest of the chip, and are not covered yet.
+to the rest of the chip, and are taken up in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +279,114 @@ to the rest of the chip, and are not covered yet.
        not match its schematic leaves no merged netlist, and lvs reports it.
      - the layout fault of ``signoff/core.toml``, run by hand and in CI,
        caught by lvs
+
+The large-signal path was built against the findings of that review and of
+the review of the RF port. The table below names what covers each of them.
+L5 belongs to the drawn decoupling, which is not drawn yet, and stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E2
+     - At ss_hot from -25 to -20 dBm the gain fell 1.66 dB for each dB of
+       input. The Gm pair's rectified current pulled the mix nodes from
+       0.705 to 0.412 V with a -22 dBm tone.
+     - serious
+     - A common-mode hold feeds the rectified current into the mix nodes
+       from two PMOS bleeds, the rppd across the LNA tank is 650 ohm, and
+       the IF filter capacitors are 3 pF (``doc/large_signal.rst``).
+     - ``make p1db-sweep`` to -15 dBm at every corner, recorded in
+       ``doc/p1db_sweep.md``, and the cmloop rows at every corner
+   * - E3
+     - The model's P1dB lay 0.4 to 4.6 dB below the transistors', so the
+       stretch row was judged on a pessimistic model, and its three attempts
+       were at the fit.
+     - serious
+     - The chain run steps through several levels and each corner is
+       fitted at its own knee, one held cubic a block.
+     - the model's gain row at -28 dBm at every corner, and the sweep's
+       table of model against transistors
+   * - L2
+     - Chosen at one corner, three candidates broke the gain floor at
+       ss_cold.
+     - serious
+     - Every candidate was judged at ss_hot for compression and headroom and
+       at ss_cold for gain. Less LNA gain is taken only as far as the
+       retune's margin at ss_cold allows.
+     - ``doc/large_signal.rst``, and the conv bench at every corner
+   * - L3
+     - A PMOS feeding the middle of a load string must supply twice the
+       rectified current and leaves saturation near -28 to -30 dBm.
+     - serious
+     - The bleeds feed the mix nodes themselves. They are off at small
+       signals, so their noise is in the noise bench's .noise run and adds
+       nothing there.
+     - the noise bench's cascade estimate, and the sweep at ss_hot
+   * - L4
+     - A common-mode recovery of 0.1 us or more leaves the large-signal
+       windows reading a transient.
+     - serious
+     - The hold's time constant is at most 10 ns at every corner, and it
+       engages from off within 50 ns of a tone.
+     - the cm_hold_time_constant row, and the settling that the model bench
+       states for its windows
+   * - P1
+     - The retune raised the small-signal gain by 2.4 dB and the transistor
+       P1dB fell to -30.92 dBm at tt and -33.14 dBm at ss_hot.
+     - serious
+     - Part of the retune's gain margin at ss_cold is spent at the LNA's
+       rppd, about 2.5 dB.
+     - the sweep at every corner, and the conv bench
+   * - P2
+     - A failure note gave the match and the noise figure as the reason for
+       the LNA's gain.
+     - minor
+     - The note now names the rppd across the tank.
+     - ``doc/failures.rst``
+   * - P3
+     - The match's split between Lg and the chip sets the pin's amplitude
+       per dBm.
+     - minor
+     - Not used. The hold and the rppd cut met the stretch P1dB on the
+       transistors without moving the match, whose S11 and NF margins stay
+       as they were.
+     - the sparam and noise benches at every corner
+   * - B1
+     - At ss_hot the quad, not the followers, sets the floor of the mix
+       nodes at -28 dBm.
+     - serious
+     - The budget is kept at the mix node. The hold keeps the quiet common
+       mode and stops the collapse. The quad's floor was not lowered.
+     - the headroom bench at ss_hot (``doc/large_signal.rst``)
+   * - B2
+     - At the RF peak at an LO zero crossing the Gm drain falls to 0.13 to
+       0.18 V.
+     - serious
+     - lo_cm is not lowered. The headroom bench reads the Gm drain at that
+       instant, 0.10 V at -28 dBm at ss_hot, short of the 50 mV rule, with
+       0.55 dB of compression there.
+     - the headroom bench at ss_hot
+   * - B3
+     - A loop that servos vb_gm compresses the fundamental by about 1.9 dB
+       at -28 dBm at ss_hot.
+     - serious
+     - Not built.
+     - none needed
+   * - B4
+     - The largest gain and the lowest IF common mode are at crossings.
+     - serious
+     - The crossings were run again on the extracted core after the change.
+     - ``doc/crossings.rst``
+   * - B5
+     - At -15 dBm the rectified current adds about 1 to 1.5 mA a side, and
+       the loop gain differs two to three times between corners.
+     - serious
+     - The bleeds carry 1.2 mA a node with 0.25 V across them, and the hold
+       is stepped between 0.4 and 1.2 mA a node at every corner.
+     - the cmloop rows at every corner, and the sweep to -15 dBm

@@ -159,6 +159,37 @@ Replica fingers narrower than the devices they copy
    the width of the device it copies (xmlna 10 um, xmgd 23 um, xmqd 10 um),
    and the bias block supplies the larger currents.
 
+Mix nodes collapsing under a strong tone
+   The tail-less Gm pair rectifies a strong RF tone at its gate, and the quad
+   hands the rise in its mean current to both mix nodes. At ss_hot a -28 dBm
+   tone pulled their common mode from 0.707 to 0.468 V, the quad and the Gm
+   pair fell into triode and the IF output fell as the input rose. A
+   common-mode hold now feeds the rectified current back into the mix nodes
+   from two PMOS bleeds, and the mix nodes stay at 0.67 V.
+
+Common-mode hold set above the window
+   A hold whose reference lay above the quiet common mode (0.84 V at ss_hot)
+   re-centred the mix nodes, and the chain then compressed more, 19.40 dB at
+   -28 dBm against 20.44 dB with the common mode left lower. The upward half
+   of the IF swing met the bleeds' saturation and the supply. The reference
+   now lies 25 to 45 mV below the quiet common mode, so the hold only
+   replaces the rectified current.
+
+Hold too slow to engage
+   With a 20 uA tail and two 600 um bleeds the hold took about 100 ns to pull
+   its bleed gates down at ss_cold, so a window 150 ns after the tone started
+   still saw the common mode moving. The tail is now 40 uA and the bleeds
+   300 um, and the common mode settles within 50 ns of the tone at every
+   corner. A first try at 60 uA with 2 um load PMOS put the sense device into
+   triode and raised the hold's quiet common mode, which cost 0.6 to 1.3 dB
+   at -25 dBm, so the load PMOS are 6 um.
+
+Followers slewing on a strong tone
+   With a strong tone the mix nodes carry RF and LO products large enough to
+   drive the followers into slewing again, and the followers lost up to 1 dB
+   at -28 dBm against their small-signal gain. The IF filter capacitors are
+   now 3 pF instead of 1 pF, a 170 MHz pole with the loads.
+
 Bias
 ----
 
@@ -225,6 +256,29 @@ Input P1dB lost with the retune
    now see that much more swing for the same input. The transistor sweep on
    the merged netlist puts the input P1dB at -30.92 dBm at tt and -33.14 dBm
    at ss_hot, against -27.49 and -29.34 dBm before, and the model's P1dB
-   fell with it. The LNA's gain is what the match and the noise figure ask
-   for, so the row stays open in ``signoff/pending`` until the large-signal
-   path is built.
+   fell with it. The LNA's gain into the mixer is set by the rppd across its
+   tank (``xrdamp``), not by the match, and a cut there leaves S11 alone and
+   moves the LNA NF by about 0.1 dB. The rppd is now 650 ohm instead of
+   2.6 kohm, with the common-mode hold below (``doc/large_signal.rst``).
+
+Cubic fitted far past the knee
+   Fitted through -45 and -22 dBm, one held cubic a block spread the knee's
+   compression over the whole range, and the model's P1dB read 4.3 to
+   6.2 dB below the transistor sweep. The chain run now steps from -45 dBm
+   through a ladder from -36 to -16 dBm in 2 dB steps, and each block is
+   fitted through -45 dBm and the level where the chain's own gain has
+   fallen 1 dB, its amplitudes interpolated between the two levels around
+   it. On the merged netlist the model's P1dB is -31.16 dBm at tt and
+   -33.33 dBm at ss_hot, against -31.14 and -33.30 dBm from the ladder and
+   -30.92 and -33.14 dBm from the sweep.
+
+Followers fitted without the mixer's rf
+   Fitted at the knee with the follower run's cubic, the model's P1dB at tt
+   read -18.09 dBm. The follower run drives the mix nodes with the 10 MHz
+   IF alone, and at the knee's level and common mode the followers lost
+   0.05 dB there. In the chain the mix nodes also carry about 90 mV of rf
+   and 40 mV of lo near the knee, the followers slew on them and lose
+   1.0 dB. The followers' cubic is now fitted in the chain run, which
+   probes if_p and if_n. The follower run still gives their pole and output
+   common mode, and the bench prints its gain at the knee beside the
+   chain's.

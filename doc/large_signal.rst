@@ -1,0 +1,138 @@
+Large-signal path
+=================
+
+Under a strong tone the tail-less Gm pair rectifies the RF at its gate, its
+mean current rises, and the quad hands that current to both mix nodes. Before
+this change a -28 dBm tone at ss_hot took 1.3 mA more from the mixer supply
+and pulled the mix nodes' common mode from 0.707 V to 0.468 V, so that the
+quad and the Gm pair fell into triode and the IF output fell as the input
+rose. The chain now has three changes against this collapse:
+
+- A common-mode hold (``circuits/cmhold.sp``) senses the mix nodes through
+  two 48 kohm rhigh resistors and feeds the rectified current back into them
+  from two 300 um PMOS bleeds. Its reference is a replica of the load drop,
+  a Gm mirror current in rppd, and lies 25 to 45 mV below the quiet common
+  mode. The hold is therefore off at small signals and adds no noise, offset
+  or gain loss there. It engages once the common mode has fallen to the
+  reference.
+- The rppd across the LNA tank is 650 ohm instead of 2.6 kohm. The LNA's
+  gain into the mixer is set by this resistor, not by the match, so the cut
+  leaves S11 alone and lowers the swing at the Gm gate by about 2.5 dB.
+- The IF filter capacitors at the mix nodes are 3 pF instead of 1 pF. The
+  strong tone's RF and LO products at the mix nodes otherwise drive the
+  followers into slewing, which cost up to 1 dB of IF at -28 dBm.
+
+The hold is a loop with one dominant pole at the bleed gates. Its rows in
+``signoff/frontend.toml`` (cm_hold_overshoot, cm_hold_time_constant,
+cm_hold_startup and cm_hold_off) are taken from the ``cmloop`` bench, which
+ramps the supply, pulls 0.4 mA and then 1.2 mA from each mix node with 1 ns
+edges, and lets en fall. 1.2 mA a node is about the rectified current at
+-15 dBm. The bench prints the overshoot and the 1/e time of the common mode
+after the 0.8 mA steps, the fall of the common mode from quiet to 1.2 mA,
+and the bleeds' source-gate voltage after en falls.
+
+Choice of the technique
+-----------------------
+
+Each candidate was run as the conversion-gain transient with the core's
+inner nodes saved, at ss_hot for the compression and the headroom at
+-28 dBm, and at ss_cold for the small-signal gain. The runs used the merged
+extraction of the drawn core at commit 2078bac, with each candidate's
+devices written by hand into a copy of that netlist, so the figures are
+extracted figures of the old devices plus schematic figures of the new ones.
+The headroom columns are taken at -28 dBm at ss_hot: the least drain-source
+voltage of an on quad device at the LO peak, and the least Gm drain voltage
+at the LO zero crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - ss_hot gain at -55 / -28 / -25 dBm (dB)
+     - ss_cold gain (dB)
+     - Mix common mode at -28 dBm (V)
+     - On quad Vds at the LO peak (V)
+     - Gm drain at the LO zero crossing (V)
+   * - as landed
+     - 22.74 / 16.77 / not run
+     - 19.97
+     - 0.468
+     - 0.021
+     - 0.071
+   * - rppd across the tank 650 ohm
+     - 20.23 / 17.34 / not run
+     - 17.32
+     - 0.532
+     - 0.036
+     - 0.098
+   * - and a static bleed of up to 1 mA a side
+     - 19.10 / 18.89 / 17.17
+     - 16.44
+     - 0.736
+     - 0.110
+     - 0.105
+   * - rppd 400 ohm, loads of two units, hold at 0.84 V
+     - 21.81 / 19.40 / 17.32
+     - 18.47
+     - 0.798
+     - 0.121
+     - 0.129
+   * - rppd 650 ohm, hold near the quiet level
+     - 20.10 / 18.72 / 16.70
+     - 16.99
+     - 0.765
+     - 0.130
+     - 0.106
+   * - the same with 4 pF IF filter capacitors
+     - 20.15 / 19.37 / 17.80
+     - 17.03
+     - 0.765
+     - 0.117
+     - 0.107
+   * - chosen: rppd 650 ohm, 3 pF, hold reference below the quiet level
+     - 20.25 / 19.70 / 18.42
+     - 17.34
+     - 0.669
+     - 0.060
+     - 0.103
+
+The static bleed held the common mode only while it had current to spare,
+and its PMOS ran in triode at 0.19 V and cost 1.1 dB of small-signal gain. A
+hold above the quiet level re-centres the mix nodes, but at ss_hot it leaves
+too little room above them: the upward half of the IF swing reaches the
+bleeds' saturation and the supply, and the chain compressed more (19.40 dB at
+-28 dBm) than with the common mode lower. Moving gain from the LNA to the
+mixer's loads (two units) needed the bleeds to carry the loads' quiet current
+and gave no P1dB over the chosen circuit. The chosen circuit keeps the
+common mode where the landed design had it at small signals and holds it
+there against the rectified current. Of the candidates it gave the most
+gain at -28 dBm and the least compression at -25 dBm at ss_hot.
+
+The chosen candidate gave these gains at the other corners, in the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -55 dBm (dB)
+     - -28 dBm (dB)
+     - -25 dBm (dB)
+   * - tt
+     - 19.87
+     - 20.21
+     - 18.89
+   * - ss_cold
+     - 17.34
+     - 17.72
+     - 16.32
+   * - ff_cold
+     - 19.06
+     - 19.67
+     - 18.21
+
+The headroom rule of every MOS at least 50 mV above its saturation voltage
+is not met at -28 dBm at ss_hot. The on quad device works as a switch with
+60 mV across it, and the Gm drain falls to 0.10 V at the LO zero crossing,
+where both quad devices of a side share a Gm current three to four times its
+mean. The chain still loses only 0.55 dB there. A smaller LO at the quad
+gates would lower the quad's floor, and was not built.
