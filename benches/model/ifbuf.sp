@@ -19,7 +19,7 @@ viref_mix iref_mix 0 {iref_mix_level}
 
 * mixer output impedance
 * The Thevenin form of the mixer's output: its dc level behind a copy of the
-* rppd loads, with the 1 pF if capacitor and the wire load on each mix node.
+* rppd loads, with the 3 pF if capacitor and the wire load on each mix node.
 vsource_p source_p tone_p dc {mix_common_mode} ac 0.5
 vsource_n source_n tone_n dc {mix_common_mode} ac -0.5
 
@@ -43,8 +43,8 @@ xrl_n2 load_n1 mix_n 0 rppd w=2u l=1.7u
 xrl_n3 source_n load_n3 0 rppd w=2u l=1.7u
 xrl_n4 load_n3 load_n4 0 rppd w=2u l=1.7u
 xrl_n5 load_n4 mix_n 0 rppd w=2u l=1.7u
-xcif_p mix_p 0 cap_cmim w=25.8u l=25.8u
-xcif_n mix_n 0 cap_cmim w=25.8u l=25.8u
+xcif_p mix_p 0 cap_cmim w=44.7u l=44.7u
+xcif_n mix_n 0 cap_cmim w=44.7u l=44.7u
 xwire_mix_p mix_p 0 cparasitic c=8f
 xwire_mix_n mix_n 0 cparasitic c=8f
 
