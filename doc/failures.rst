@@ -268,9 +268,10 @@ Cubic fitted far past the knee
    through a ladder from -36 to -16 dBm in 2 dB steps, and each block is
    fitted through -45 dBm and the level where the chain's own gain has
    fallen 1 dB, its amplitudes interpolated between the two levels around
-   it. On the merged netlist the model's P1dB is -31.16 dBm at tt and
-   -33.33 dBm at ss_hot, against -31.14 and -33.30 dBm from the ladder and
-   -30.92 and -33.14 dBm from the sweep.
+   it. On the merged netlist of the core before the common-mode hold (commit
+   2078bac) the model's P1dB was then -31.16 dBm at tt and -33.33 dBm at
+   ss_hot, against -31.14 and -33.30 dBm from the ladder and -30.92 and
+   -33.14 dBm from that core's sweep.
 
 Followers fitted without the mixer's rf
    Fitted at the knee with the follower run's cubic, the model's P1dB at tt

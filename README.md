@@ -13,7 +13,10 @@ double-balanced Gilbert cell whose other Gm input is AC-grounded, and two NMOS
 source followers take the IF off chip. A constant-gm reference with start-up
 sets every current. Its resistor is made of the same rppd unit as the mixer
 loads, so the Gilbert cell's gm·RL holds to first order over process, supply
-and temperature.
+and temperature. Under a strong tone the tail-less Gm pair rectifies the RF,
+and a common-mode hold feeds the extra current into the mix nodes from two
+PMOS bleeds, so that the mix nodes stay where they sit at small signals
+(`doc/large_signal.rst`).
 
 ```
  board                     chip (cotton_rx)
@@ -24,6 +27,8 @@ and temperature.
                                  |           (Q 10)        rppd loads                 |        (1 pF || 10 kohm each)
  LO 2 x 0.3 V pk, 50 ohm -- lo_p/n ----------------------> mirrors: vb_lna, vb_gm,   |
                                  |                          lo_cm replica             |
+                                 |                         cmhold: sense, reference,  |
+                                 |                          amplifier, pmos bleeds    |
                                  +----------------------------------------------------+
                   bias (beta multiplier, start-up, en, ib[1:0]) -> iref_lna, iref_mix, iref_if
                   decoupling on vdd_lna and vdd_mix
@@ -145,28 +150,35 @@ at tt is 22.25 dB, S11 -18.39 dB and K 2.55 (`doc/bond_wires.rst`).
 ![core layout](doc/layout.png)
 
 `layout/core.py` draws the core on the kit's PCells and writes
-`build/layout/core.gds`, which is never committed. It places three block
+`build/layout/core.gds`, which is never committed. It places four block
 cells, each drawn by its own script, and wires them with named paths. The
-core is 281.5 by 126.8 um, and the lvs check gives its area as 35,694 um2.
+core is 294.5 by 126.8 um, and the lvs check gives its area as 37,343 um2.
 
 | block | script | arrangement |
 |---|---|---|
 | lna | `layout/lna.py` | M1 and M2 as two rf transistor cells of 15 fingers of 10 um, M2 stacked on M1, each in its own guard ring; MIMs beside them; rf_in, ls, the gate and lna_out on Metal3 and above |
-| gilbert | `layout/gilbert.py` | Gm pair in one row, dummy A B B A A B B A dummy in two-finger pieces; quad as a cross-coupled common centroid, each device in two halves on a diagonal, LO gate lines of equal length (115.1 um); loads in one row with p and n units interleaved and a shorted dummy at each end; a vss wall between the RF input cap and the lo_p cap |
+| gilbert | `layout/gilbert.py` | Gm pair in one row, dummy A B B A A B B A dummy in two-finger pieces; quad as a cross-coupled common centroid, each device in two halves on a diagonal, LO gate lines of equal length (115.1 um); loads in one row with p and n units interleaved and a shorted dummy at each end, between the reference gate cap and the lo_n cap; the 3 pF IF filter caps above and below the mix lines as mirror images; a vss wall between the RF input cap and the lo_p cap, and a TopMetal1 wall on the vdd_mix pin between the lo_n cap and xcif_p |
 | mirrors | `layout/mirrors.py` | under the other two; xmlna, one rf transistor finger of 10 um, 5.8 um below M1 in the same orientation; xmgd right under the Gm row and xmqd right under the quad, with their finger widths |
+| cmhold | `layout/cmhold.py` | under xcif_n; the two bleeds as one row of 60 fingers in A B B A order on one centroid, each drain on its own Metal2 strap with a 62.3 um path to its mix line; the sense rhigh side by side in one orientation; the amplifier's pair with shared sources and its two load PMOS as one two-finger device; one NWell for all PMOS with an ntap rail on vdd_mix |
 
 The core's vss runs on Metal4 in the gap between the mirrors and the blocks
 above, and vdd_mix reaches the mirrors on TopMetal2 round the right side of
-the Gilbert cell. Every port is labelled in the top cell, and so are the
-inner nets that the noise bench probes (lo_cm and the two quad gate lines).
+the Gilbert cell, from where it drops onto the hold's rail. Every port is
+labelled in the top cell, and so are the inner nets that benches probe (lo_cm
+and the two quad gate lines, and the hold's cm_sense, cm_ref and
+bleed_gate).
 Each cap_cmim has its first schematic node on the TopMetal1 plate, and the
 Metal5 bottom plate on the lower-impedance node.
 
 The LO and mix lines are not exact mirror images. The LO gate lines run as an
-equal-length pair from the quad to their caps, and the vss wall beside the
-lo_p cap gives lo_gate_p 16.8 fF to vss against 14.7 fF for lo_gate_n (the
-Gilbert cell's own extraction). The two load strings reach mix_p and mix_n
-on Metal2 and Metal3 lanes. The conv bench of the CI run above puts the LO feedthrough at tt at
+equal-length pair from the quad to their caps. The vss wall beside the lo_p
+cap and the wall on the vdd_mix pin beside the lo_n cap leave the two lines
+with almost the same capacitance, 35.02 and 35.09 fF, and each mix line with
+about 1.0 fF to each LO gate line (the Gilbert cell's own extraction). The
+two load strings reach mix_p and mix_n on Metal2 and Metal3 lanes. The
+bleeds' row ends on two mix_p drain strips, which exact common centroid needs
+with 30 and 30 fingers, so mix_p carries about 5 fF more junction on its
+3 pF. The conv bench of the CI run above puts the LO feedthrough at tt at
 -60.56 dB on the extracted core.
 
 Magic extracts one device a gate finger, and the kit's rf transistor adds
@@ -180,7 +192,7 @@ every device into one multi-finger instance in `build/merged/core.spice`.
 Fingers are merged when they share gate, bulk, model, length and the
 unordered pair of drain and source nets. Widths, ng and the junction areas
 and perimeters add up, rfmode is kept, pre_layout is set to 0, and every
-capacitor is kept. The merged core holds 16 MOS devices, against 99 in
+capacitor is kept. The merged core holds 24 MOS devices, against 165 in
 Magic's netlist. The sign-off compares this netlist with the schematic before
 every run, through the `extracted` key of the core cell.
 
@@ -229,10 +241,11 @@ One block a file in `circuits/`, each device with the reason for its size.
 
 | file | subcircuit | contents |
 |---|---|---|
-| lna.sp | lna | DC block, M1 and cascode M2 (rf transistor model), Cex, gate bias through 26 kohm rhigh, tuning MIM and rppd across the load |
-| gilbert.sp | gilbert | 4 pF coupling, tail-less Gm pair at 1 mA a side, quad, 306 ohm rppd loads, LO coupling and common mode |
+| lna.sp | lna | DC block, M1 and cascode M2 (rf transistor model), Cex, gate bias through 26 kohm rhigh, tuning MIM and 650 ohm rppd across the load |
+| gilbert.sp | gilbert | 4 pF coupling, tail-less Gm pair at 1 mA a side, quad, 306 ohm rppd loads, LO coupling and common mode, 3 pF IF filter capacitors |
 | mirrors.sp | mirrors | 1:15 LNA diode, cascoded 1:8 Gm diode, the lo_cm replica |
-| core.sp | core | the three above, the drawn core |
+| cmhold.sp | cmhold | common-mode hold of the mix nodes: rhigh sense, rppd reference below the quiet common mode, error amplifier, two 300 um PMOS bleeds |
+| core.sp | core | the four above, the drawn core |
 | bias.sp | bias | beta multiplier with 34 rppd units, start-up, power-down, the four LNA codes, estimated wire loads |
 | ifbuf.sp | ifbuf | two source followers and their mirrored sinks, estimated wire loads |
 | decoupling.sp | decoupling | 34 pF of MOS capacitance across a supply and 34 pF behind 5 ohm |
@@ -255,6 +268,8 @@ through the board's Lg (Q = 30), and loads each IF output with 1 pF and
 | settle | 1 us supply ramp, then en low for 1 us | settle_us, idd_ma, en_settle_us, en_idd_ma |
 | offset | end of a 4 us supply-ramp transient | if_offset_mv, idd_ma |
 | pins | operating point, then a 30 ns transient with a -15 dBm tone and the LO running | esd_least_ff and each pin's ESD capacitance, rf_in_esd_peak_na, rf_in_esd_forward_v |
+| cmloop | 1 us supply ramp, then 0.4 and 1.2 mA pulled from each mix node with 1 ns edges, then en low; core at the top level | quiet_common_mode_v, hold_drop_mv, overshoot_pct, time_constant_ns, bleed_drive_v, off_bleed_drive_v, off_mix_ua |
+| headroom | the conv bench at `prf_dbm` (-28 dBm unless set) with the core at the top level, run by hand | the conv figures, and the mix nodes, the on quad device and the Gm drain at the LO peak, the LO zero crossing and the IF peak |
 
 ## Real-number model
 
@@ -264,18 +279,26 @@ stepped at 1 ps. Its input is the voltage at the rf_in pin.
 
 | block | equation | parameters, from block runs at the same corner |
 |---|---|---|
-| lna | y = s·(a1·x + a3·x^3), x = rf_in + n | a1 and a3 from two levels of the chain run; n a seeded Gaussian sequence whose density is the LNA's added noise from .noise, referred to the pin |
-| mixer | mix = pole(s·(pi/2)·(Gc·y + a3·y^3)·sign(lo_p - lo_n)) + k_ft·(lo_p - lo_n) | Gc and a3 from the same two levels, k_ft from the stretch of that run with no RF tone, the pole from the follower run |
-| ifbuf | if_p - if_n = pole(s·(g·mix + a3·mix^3)) | g and a3 from the two IF levels and common modes of the chain run, the pole from an ac sweep, driven through a copy of the mixer's rppd loads and 1 pF |
+| lna | y = s·(a1·x + a3·x^3), x = rf_in + n | a1 and a3 through -45 dBm and the chain run's knee; n a seeded Gaussian sequence whose density is the LNA's added noise from .noise, referred to the pin |
+| mixer | mix = pole(s·(pi/2)·(Gc·y + a3·y^3)·sign(lo_p - lo_n)) + k_ft·(lo_p - lo_n) | Gc and a3 through the same two levels, k_ft from the stretch of that run with no RF tone, the pole from the follower run |
+| ifbuf | if_p - if_n = pole(s·(g·mix + a3·mix^3)) | g and a3 through the same two levels of the chain run, which probes if_p and if_n, the pole from an ac sweep of the follower run, driven through a copy of the mixer's rppd loads and 3 pF |
 | bias | s = 1 - exp(-(t - t_on - delay)/tau) after the supply passes its threshold and after en, 0 while off | threshold, delay and time constant for each event from a settle run of the bias block with the core and followers as its load |
 
 Each compressive cubic is held at its peak beyond it, so that the model stays
 bounded above the levels it was fitted at, and the fit solves the held cubic
 where a high level lies beyond the peak. The pi/2 makes Gc the measured
 conversion gain, because a square wave passes 2/pi of its fundamental. The
-follower cubic is not in the plan's table. It is fitted because at the high
-level the rectified Gm current pulls the mix nodes from 0.88 V to
-0.47 V at tt (the chain run of the CI run above), and the followers then lose headroom.
+follower cubic is not in the plan's table. It is fitted in the chain run and
+not in the follower run, because near the knee the mix nodes carry the
+strong tone's RF and LO products beside the IF, and the followers lose
+gain to them that a run with the IF alone does not show.
+
+Each corner is fitted at its own knee. The chain run steps from -45 dBm
+through a ladder from -36 to -16 dBm in 2 dB steps, and the knee is the
+level at which the chain's own gain, IF over pin, has fallen 1 dB below its
+gain at -45 dBm, interpolated between the two levels around it. Each block's
+cubic goes through its amplitudes at -45 dBm and at the knee, interpolated
+the same way. A chain that never falls 1 dB is fitted at -16 dBm.
 
 The model bench is one command bench, `python3 -m measure.model_bench`,
 listing core, bias and ifbuf. At each corner it writes its decks from
@@ -286,16 +309,20 @@ them in parallel on one thread each:
 
 | run | deck | what it gives |
 |---|---|---|
-| chain | 500 ns transient, LO alone to 200 ns, -45 dBm from 200 ns, -22 dBm from 350 ns | pin ratio, LNA and mixer a1 and a3, k_ft, the IF levels and mix common modes for the follower run |
+| chain | 2 us transient, LO alone to 200 ns, -45 dBm from 200 ns, then -36 to -16 dBm in 2 dB steps every 150 ns, each read over 100 ns after a 50 ns lead | pin ratio, the knee, LNA, mixer and follower a1 and a3, k_ft, the settling after each step, the IF level and mix common mode at the knee for the follower run |
 | lna_noise | .noise at lna_out with the LO held, noiseless source | LNA noise density and NF |
-| ifbuf | ac sweep and two 10 MHz levels at the chain's mix common modes, bias block and followers alone | follower gain, cubic and pole, mixer output pole |
+| ifbuf | ac sweep and two 10 MHz levels at the chain's mix common modes, bias block and followers alone | follower pole and output common mode, mixer output pole, and the followers' gain at the knee beside the chain's |
 | bias | 1 us supply ramp, en low from 5 to 6 us | bias threshold, delays and time constants |
 | conv | the conversion-gain bench as it stands | the transistors' gain, for the comparison only |
+| large_signal | the conversion-gain bench at -28 dBm | the transistors' gain at -28 dBm, for the comparison only |
 
 Then it compiles the model with the fitted parameters, runs it at -55 dBm
-and from -45 to -10 dBm in 1 dB steps, and prints the model's gain, the
-transistors' gain, gain_error_db and ip1db_dbm. No parameter comes from the
-conv run. The bench also prints chain_circuit_equations, the size of the
+and -28 dBm and from -45 to -10 dBm in 1 dB steps, and prints the model's
+gain, the transistors' gain, gain_error_db, large_signal_gain_error_db and
+ip1db_dbm. No parameter comes from either conv run. The lead of 50 ns before
+each window of the chain run is five times the 10 ns that the common-mode
+hold's row allows, and the bench measures the time constant of the mix and
+IF common modes after every step and refuses a lead of fewer than five. The bench also prints chain_circuit_equations, the size of the
 chain run's matrix, which is 782 with the merged extracted core and 698
 with the schematic core, and a row of the project's own holds it at 740 or
 more. Every block run must also show in its log that ngspice ignored the
