@@ -25,24 +25,25 @@ CHAIN_NAMES = ["v(rf_source)", "v(rf_in)", "v(xdut.lna_out)", "v(xdut.mix_p)", "
 # stretches of the chain run
 # The lo runs alone first, then the small-signal level, then a ladder past
 # the knee of every corner. Each level is held for a lead and then a window
-# of one if period, which the fit reads. The lead is five times the 10 ns
-# that a common-mode time constant may take. After each step the mix and if
-# common modes of the merged netlist settle with at most 3.2 ns at tt and
-# 2.5 ns at ss_hot. A tail of about 2% of the step follows the 66 and 98 ns
-# of the lo and Gm gate feeds. It moves the common mode by at most 1.6 mV
-# across a window, and a window read 50 ns after a step reads a gain within
-# 0.04 dB of one read 450 ns after it. The bench measures the time constant
-# and the drift in every run, and refuses a lead of fewer than five time
-# constants.
+# of one if period, which the fit reads. The bench measures the time
+# constant of the mix and if common modes after every step and the drift
+# across every window, and refuses a lead of fewer than five time constants.
 LO_ALONE_START = 150e-9
 LO_ALONE_PERIODS = 100
 SMALL_SIGNAL_DBM = -45.0
 SMALL_SIGNAL_STEP = 200e-9
 SMALL_SIGNAL_LEAD = 50e-9
-LADDER_DBM = tuple(float(level) for level in range(-36, -15, 2))
+LADDER_DBM = (-36.0, -33.0, -30.0, -28.0, -26.0, -24.0, -22.0, -19.0, -16.0)
 LADDER_START = 350e-9
-LEAD = 50e-9
 WINDOW = 100e-9
+
+# The common-mode hold engages from off at the first levels of the ladder,
+# and there its recovery is slower than the 10 ns it keeps once engaged (up
+# to 36 ns at ss_cold), so those levels get a lead of 200 ns and the rest
+# 100 ns.
+ENGAGING_DBM = -30.0
+ENGAGING_LEAD = 200e-9
+LEAD = 100e-9
 SETTLING_TIME_CONSTANTS = 5
 
 # The -28 dBm comparison is the conv bench at the stretch row's limit, for
@@ -110,8 +111,10 @@ def ladder():
     """Level, step time and lead of every rf level of the chain run, the
     small-signal level first."""
     levels = [SMALL_SIGNAL_DBM, *LADDER_DBM]
-    steps = [SMALL_SIGNAL_STEP] + [LADDER_START + i * (LEAD + WINDOW) for i in range(len(LADDER_DBM))]
-    leads = [SMALL_SIGNAL_LEAD] + [LEAD] * len(LADDER_DBM)
+    ladder_leads = [ENGAGING_LEAD if level <= ENGAGING_DBM else LEAD for level in LADDER_DBM]
+    ladder_steps = LADDER_START + np.concatenate([[0.0], np.cumsum(np.array(ladder_leads[:-1]) + WINDOW)])
+    steps = [SMALL_SIGNAL_STEP] + [float(step) for step in ladder_steps]
+    leads = [SMALL_SIGNAL_LEAD] + ladder_leads
     return levels, steps, leads
 
 

@@ -522,8 +522,19 @@ def test_chain_deck_takes_the_ladder_and_the_stop_time(tmp_path):
     text = model_bench.deck(model_bench.DECKS["chain"], "/h/header.spice", "/h/cells.spice",
                             fields=model_bench.chain_fields())
     assert "$LADDER" not in text and "$STOP" not in text
-    assert f"tran 5p {model_bench.chain_fields()['STOP']} 0 5p" in text
+    assert f"tran 5p {model_bench.chain_fields()['STOP']} 0 10p" in text
     assert "set num_threads=1" in text
+
+
+def test_engaging_levels_get_the_longer_lead():
+    levels, steps, leads = model_bench.ladder()
+    for level, lead in zip(levels[1:], leads[1:]):
+        assert lead == (model_bench.ENGAGING_LEAD if level <= model_bench.ENGAGING_DBM else model_bench.LEAD)
+    for earlier, later, lead in zip(steps[1:], steps[2:], leads[1:]):
+        assert later - earlier == pytest.approx(lead + model_bench.WINDOW)
+    # every step falls on a whole rf period, so that the tone keeps its phase
+    for step in steps:
+        assert abs(step * 2.44e9 - round(step * 2.44e9)) < 1e-6
 
 
 # follower run
