@@ -4,11 +4,11 @@ Crossing corners
 The specification's ranges allow corners beyond the four of the sign-off.
 Every bench but the offset and pins runs was run once at each of them,
 outside CI, with ``scripts/sim --extracted BENCH CORNER`` on the merged
-netlist that ``make pex`` takes from the drawn core, with the schematic bias
-block, IF followers and pads, at commit 21420db. No block stopped working and
-no row of the specification was missed. The IF common mode with the LO
-running, a stretch row of the project's own, falls to 0.279 V at ss_hot_bcs
-against its 0.3 V.
+netlist of the drawn core with the common-mode hold, and the schematic bias
+block, IF followers and pads, at commit 6c2534b. No block stopped working and
+no row of the specification or of the hold was missed. The IF common mode
+with the LO running, a stretch row of the project's own, falls to 0.279 V at
+ss_hot_bcs against its 0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -24,66 +24,84 @@ against its 0.3 V.
      - Supply (mA)
      - Power (mW)
      - IF common mode (V)
+     - Hold overshoot (%)
+     - Hold time constant (ns)
    * - ss_hot_bcs
      - ss, 1.08 V, 85 C, bcs
-     - 23.19
-     - 1.93
-     - -13.43
-     - 2.48
+     - 20.37
+     - 2.00
+     - -13.51
+     - 3.36
      - 0.32
      - 0.68
-     - 6.88
-     - 7.72
+     - 6.95
+     - 7.79
      - 0.279
+     - 0.13
+     - 5.6
    * - ff_hot_low
      - ff, 1.08 V, 85 C, typical
-     - 23.95
-     - 1.87
-     - -21.75
-     - 2.46
+     - 21.04
+     - 1.94
+     - -21.52
+     - 3.23
      - 0.34
      - 0.71
-     - 6.64
-     - 7.46
+     - 6.71
+     - 7.53
      - 0.371
+     - 1.59
+     - 6.0
    * - ff_hot_wcs
      - ff, 1.08 V, 85 C, wcs
-     - 22.97
-     - 1.89
-     - -16.35
-     - 2.49
+     - 20.57
+     - 1.95
+     - -17.84
+     - 3.22
      - 0.50
      - 0.86
-     - 5.93
-     - 6.67
+     - 5.99
+     - 6.74
      - 0.389
+     - 3.19
+     - 6.4
    * - sf
      - sf, 1.20 V, 27 C, typical
-     - 23.06
-     - 1.65
-     - -22.46
-     - 2.54
-     - 0.54
+     - 20.06
+     - 1.72
+     - -20.99
+     - 3.39
+     - 0.53
      - 0.71
-     - 4.98
-     - 6.26
+     - 5.04
+     - 6.32
      - 0.473
+     - 1.56
+     - 6.1
    * - fs
      - fs, 1.20 V, 27 C, typical
-     - 22.98
-     - 1.65
-     - -22.50
-     - 2.53
+     - 19.99
+     - 1.71
+     - -21.94
+     - 3.36
      - 0.48
      - 0.77
-     - 5.13
-     - 6.44
+     - 5.19
+     - 6.51
      - 0.516
+     - 2.17
+     - 6.2
 
 The gain, NF, S11, power and IF common mode are at ib = 10, K is the least
 over the four codes, and the supply current is taken 2 us after the supply
-reaches 1.08 V. ss_hot_bcs is the case of the largest load drop in the
-Gilbert cell. The constant-gm reference raises every current as the rppd
-sheet resistance falls, so the drop across the mixer loads grows, the mix
-nodes sit lowest and the followers' sinks have the least headroom. Its S11
-is also the worst of the crossings.
+reaches 1.08 V. The hold's figures are those of the cmloop bench. ss_hot_bcs
+is the case of the largest load drop in the Gilbert cell. The constant-gm
+reference raises every current as the rppd sheet resistance falls, so the
+drop across the mixer loads grows, the mix nodes sit lowest and the
+followers' sinks have the least headroom. Its S11 is also the worst of the
+crossings. At ss_hot_bcs the chain also compresses most: the headroom bench
+reads 18.65 dB at -28 dBm, 1.72 dB under its small-signal gain, so there the
+input P1dB lies below the stretch row's -28 dBm (``doc/large_signal.rst``).
+The highest gain of the crossings is 21.04 dB at ff_hot_low,
+against 23.95 dB before the large-signal path, and the gain over every case
+run, the sign-off's corners included, now spreads from 17.34 to 21.04 dB.

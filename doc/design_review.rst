@@ -354,8 +354,9 @@ L5 belongs to the drawn decoupling, which is not drawn yet, and stays open.
        per dBm.
      - minor
      - Not used. The hold and the rppd cut met the stretch P1dB on the
-       transistors without moving the match, whose S11 and NF margins stay
-       as they were.
+       transistors at every corner of the sign-off without moving the match.
+       At the ss_hot_bcs crossing the chain loses 1.72 dB at -28 dBm, and
+       this lever is left for it.
      - the sparam and noise benches at every corner
    * - B1
      - At ss_hot the quad, not the followers, sets the floor of the mix
@@ -382,6 +383,8 @@ L5 belongs to the drawn decoupling, which is not drawn yet, and stays open.
      - The largest gain and the lowest IF common mode are at crossings.
      - serious
      - The crossings were run again on the extracted core after the change.
+       The highest gain fell from 23.95 to 21.04 dB. ss_hot_bcs still
+       compresses 1.72 dB at -28 dBm.
      - ``doc/crossings.rst``
    * - B5
      - At -15 dBm the rectified current adds about 1 to 1.5 mA a side, and

@@ -130,7 +130,72 @@ The chosen candidate gave these gains at the other corners, in the same runs.
      - 19.67
      - 18.21
 
-The headroom rule of every MOS at least 50 mV above its saturation voltage
+Results on the drawn core
+-------------------------
+
+``make p1db-sweep`` ran the conv bench on the merged extraction of the drawn
+core with the hold at commit 6c2534b, at every corner from -45 to -15 dBm
+(``doc/p1db_sweep.md``). None of the 92 runs failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal gain (dB)
+     - Input P1dB (dBm)
+     - IF rising up to -15 dBm
+   * - tt
+     - 19.87
+     - -24.93
+     - no, 0.01 dB lower at -18 dBm than at -19 dBm
+   * - ss_hot
+     - 20.24
+     - -26.61
+     - yes
+   * - ss_cold
+     - 17.33
+     - -24.99
+     - yes
+   * - ff_cold
+     - 19.05
+     - -24.74
+     - no, 0.03 dB lower at -15 dBm than at -20 dBm
+
+The stretch row's -28 dBm is met on the transistors at every corner. The aim
+of -25 dBm is met at tt, ss_cold and ff_cold and missed at ss_hot, where the
+quad's floor binds. The IF output no longer collapses. Above about -20 dBm
+the LNA's cascode limits, and at tt and ff_cold the IF stays flat within
+0.03 dB there instead of rising.
+
+The headroom bench (``scripts/sim --extracted headroom CORNER``, -28 dBm, on
+the same netlist) gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at -28 dBm (dB)
+     - Mix common mode (V)
+     - Least mix node (V)
+     - On quad Vds at the LO peak (V)
+     - Gm drain at the LO zero crossing (V)
+   * - ss_hot
+     - 19.70
+     - 0.666
+     - 0.361
+     - 0.059
+     - 0.103
+   * - ss_hot_bcs
+     - 18.65
+     - 0.645
+     - 0.319
+     - 0.057
+     - 0.103
+
+At the ss_hot_bcs crossing the chain loses 1.72 dB at -28 dBm against its
+small-signal 20.37 dB, so there the input P1dB lies below -28 dBm. That
+crossing is outside the sign-off's corners and was run once. The headroom
+rule of every MOS at least 50 mV above its saturation voltage
 is not met at -28 dBm at ss_hot. The on quad device works as a switch with
 60 mV across it, and the Gm drain falls to 0.10 V at the LO zero crossing,
 where both quad devices of a side share a Gm current three to four times its
