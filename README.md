@@ -39,10 +39,12 @@ PMOS bleeds, so that the mix nodes stay where they sit at small signals
 Every figure below was made by one `bash .ci/run` on a clean clone of commit
 d666bc2, which runs `signoff run` on `signoff/core.toml` and
 `signoff/frontend.toml`. That run failed on one row of the project's own,
-the model's gain at -28 dBm at ff_cold, which was then put in
-`signoff/pending` with its figure; no circuit, bench or limit changed after
+the model's gain at -28 dBm at ff_cold, and on the model fault, whose copy
+made the model bench refuse its run instead of printing a failing gain. Both
+were then put in `signoff/pending` with their reasons; no circuit, bench or limit changed after
 it, and the matrix-size row's bound was raised from 740 to 800.
-`doc/datasheet.md`, written by `make datasheet` from that run, holds every figure at every corner, the cascade budget, the four
+`doc/datasheet.md` was not rebuilt from that run. It still comes from the
+CI run of 941a432, before the large-signal path, and holds every figure at every corner, the cascade budget, the four
 LNA current codes, the area and the plots. The core (LNA devices, Gilbert cell
 and bias mirrors) is simulated as the project's own extraction of
 `build/layout/core.gds`, capacitance only, with the fingers of each device
@@ -151,8 +153,11 @@ ss_cold and -24.74 dBm at ff_cold. Before the large-signal path it was
 The planted fault that removes the start-up device fails the start-up row at
 ss_cold (0.13 mA), where the loop stays in its zero-current state. The
 planted model fault, a decimal point slipped in the width of the bias output
-that feeds the mixer (`tests/faults/mixer_mirror_width.patch`), takes the
-model's gain at ss_cold to 4.36 dB and fails the model's own gain row.
+that feeds the mixer (`tests/faults/mixer_mirror_width.patch`), took the
+model's gain at ss_cold to 4.36 dB before the large-signal path. In the CI
+run of d666bc2 the starved mixer settled so slowly after the -45 dBm step
+that the model bench refused its chain run, so the row gave no value and the
+fault was not counted as caught. It stands in `signoff/pending`.
 The planted layout fault, a via stack left out of the ls path, fails lvs.
 Every bench but the offset and pins runs was also run once at the crossing
 corners that the ranges allow, on the merged extracted core at commit
@@ -400,10 +405,12 @@ KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
 `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest, and klayout with
 psutil for the layout scripts, pinned in `requirements.txt`), and Icarus
 Verilog for the model. A whole CI run, `bash .ci/run` on a clean clone with
-8 cores and an empty HOME, took 9 min 27 s of wall time, against an aim of
-30 minutes. The CI log lists the run time of every bench at every corner. The
-model bench is the longest, 205 to 212 s a corner, against 75 to 89 s for
-the extracted conv bench, and the model fault reruns it once at ss_cold.
+8 cores and an empty HOME, took 32 min of tests for commit d666bc2, over
+the aim of 25 minutes. The CI log lists the run time of every bench at every
+corner. The model bench is the longest, 946 to 1048 s a corner, because its
+chain run now steps through ten levels in 2.45 us, against 91 to 102 s for
+the extracted conv bench, and the model fault reruns it once at ss_cold
+(668 s).
 
 ## Sign-off
 
@@ -416,10 +423,13 @@ with drc, lvs and pex, holds S11 on it, and plants the layout fault.
 merged extracted core. Rows not met yet and parts of the specification not
 built yet stand in `signoff/pending` with their reasons, and `.ci/run` prints
 that list. A failed check whose item stands there gives SIGNOFF OPEN, never
-PASS. One row of the project's own stands there now, the `tool:` row for the
-kit's LU.b, which says what the kit's rule misses and names the script that
-stands in for it. A stretch row prints a note and does not fail the run, so
-the CI run above gave SIGNOFF PASS for both configurations.
+PASS. Three rows stand there now: the `tool:` row for the kit's LU.b, which
+says what the kit's rule misses and names the script that stands in for it,
+the model's gain at -28 dBm against the transistors (1.09 dB at ff_cold
+against 1 dB), and the model fault, which the model bench does not yet turn
+into a failing figure. With them the sign-off of `signoff/frontend.toml` is
+SIGNOFF OPEN, not PASS, and `signoff/core.toml` gave SIGNOFF PASS in the
+run above.
 
 ## What is not done yet
 
