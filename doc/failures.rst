@@ -283,3 +283,17 @@ Followers fitted without the mixer's rf
    probes if_p and if_n. The follower run still gives their pole and output
    common mode, and the bench prints its gain at the knee beside the
    chain's.
+
+Model fault refused instead of failing
+   With the hold in place, the model fault's starved mixer settles with a
+   50 ns time constant after the -45 dBm step of the chain run, and the
+   model bench refuses a window that opens fewer than five time constants
+   after its step. The row then gives no value, and the fault is not counted
+   as caught. Not fixed yet; the fault stands in ``signoff/pending``.
+
+Model low at -28 dBm where the chain expands
+   Below its knee the chain expands by up to 0.6 dB at -28 dBm at tt,
+   ss_cold and ff_cold. A compressive cubic held at its peak cannot follow,
+   and the model read 1.09 dB below the transistors at ff_cold in the CI run
+   of d666bc2, while its P1dB lay within 0.13 dB of the sweep. Not fixed
+   yet; the row stands in ``signoff/pending``.
