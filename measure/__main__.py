@@ -113,7 +113,8 @@ def headroom_figures(folder):
         show(name, value)
 
 
-BENCHES = {"conv": conv, "headroom": headroom_figures, "noise": noise_figure, "sparam": sparam, "settle": settling, "cmloop": common_mode_loop}
+BENCHES = {"conv": conv, "headroom": headroom_figures, "noise": noise_figure, "sparam": sparam, "settle": settling,
+           "cmloop": common_mode_loop}
 
 
 def main(arguments):
