@@ -61,6 +61,38 @@ def cubic_from_levels(x_low, y_low, x_high, y_high):
     return float(linear(cubic)), float(cubic)
 
 
+def cubic_through_levels(inputs, outputs):
+    """a1 and a3 of the held cubic whose fundamental lies nearest, in dB, to
+    the peak amplitudes at every input level, from the cubic through the
+    first and last levels. Two levels give that cubic itself."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.shape != outputs.shape or inputs.ndim != 1 or inputs.size < 2:
+        raise ValueError("a held cubic needs two levels or more, each with one output")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(outputs)) or np.any(inputs <= 0) \
+            or np.any(outputs <= 0):
+        raise ValueError("the levels need positive, finite amplitudes")
+    if np.any(np.diff(inputs) <= 0):
+        raise ValueError("the input levels must rise, each once")
+    a1, a3 = cubic_from_levels(inputs[0], outputs[0], inputs[-1], outputs[-1])
+    if inputs.size == 2:
+        return a1, a3
+
+    # a3 is scaled by the cubic's share at the top level, so that both
+    # parameters move the fit alike
+    scale = np.array([a1, a1 / inputs[-1] ** 2])
+
+    def misses(values):
+        linear, cubic = values * scale
+        return [np.log(held_fundamental(linear, cubic, x) / y) for x, y in zip(inputs, outputs)]
+
+    result = optimize.least_squares(misses, [1.0, a3 / scale[1]], method="lm", xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise ValueError(f"no held cubic fits the levels: {result.message}")
+    linear, cubic = result.x * scale
+    return float(linear), float(cubic)
+
+
 def compression_amplitude(a1, a3):
     """Input amplitude at which the fundamental of a1 x + a3 x^3 falls 1 dB."""
     if not a1 > 0:
@@ -123,11 +155,12 @@ def at_level(levels_dbm, values, level_dbm, logarithmic=False):
 
 
 def fit_at_knee(levels_dbm, pin, lna, mix, output, drop_db=1.0):
-    """Held cubics of the lna, the mixer and the followers through the first
-    level of a rising ladder and the level where the chain's gain, output
-    over pin, has fallen drop_db below its first value. The amplitudes at that knee are
-    interpolated between the two levels that straddle it. A chain that never
-    falls that far is fitted at the ladder's top level, and its knee is None."""
+    """Held cubics of the lna, the mixer and the followers, each the nearest
+    in dB to every level of a rising ladder below the level where the
+    chain's gain, output over pin, has fallen drop_db below its first value,
+    and to that knee. The amplitudes at the knee are interpolated between
+    the two levels that straddle it. A chain that never falls that far is
+    fitted up to the ladder's top level, and its knee is None."""
     levels = np.asarray(levels_dbm, dtype=float)
     columns = [np.asarray(column, dtype=float) for column in (pin, lna, mix, output)]
     if any(column.shape != levels.shape for column in columns):
@@ -140,11 +173,14 @@ def fit_at_knee(levels_dbm, pin, lna, mix, output, drop_db=1.0):
     level = levels[-1] if found is None else found[0]
     at = {name: at_level(levels, column, level, logarithmic=True)
           for name, column in zip(("pin", "lna", "mix", "output"), columns)}
+    below = levels < level - 0.1
+    points = {name: np.append(column[below], at[name])
+              for name, column in zip(("pin", "lna", "mix", "output"), columns)}
     return {"knee_dbm": None if found is None else found[0], "fit_dbm": float(level),
-            "gains_db": gains, "at_fit": at,
-            "lna": cubic_from_levels(pin[0], lna[0], at["pin"], at["lna"]),
-            "mixer": cubic_from_levels(lna[0], mix[0], at["lna"], at["mix"]),
-            "ifbuf": cubic_from_levels(mix[0], output[0], at["mix"], at["output"])}
+            "gains_db": gains, "at_fit": at, "fit_levels": int(points["pin"].size),
+            "lna": cubic_through_levels(points["pin"], points["lna"]),
+            "mixer": cubic_through_levels(points["lna"], points["mix"]),
+            "ifbuf": cubic_through_levels(points["mix"], points["output"])}
 
 
 def running_mean(time, value, period):

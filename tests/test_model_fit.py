@@ -162,6 +162,45 @@ def chain_ladder(a1=9.0, a3=-150.0, gain=1.7, mixer_a3=-5.7, follower=0.85, foll
     return pin, lna, mix, output
 
 
+def test_nearest_cubic_recovers_a_held_cubic_past_its_peak():
+    inputs = np.array([5e-3, 20e-3, 40e-3, 60e-3, 90e-3])
+    outputs = [model_fit.held_fundamental(9.0, -400.0, x) for x in inputs]
+    assert inputs[-1] > np.sqrt(9.0 / 1200.0)
+    assert model_fit.cubic_through_levels(inputs, outputs) == pytest.approx((9.0, -400.0), rel=1e-6)
+    assert model_fit.cubic_through_levels(inputs[[0, -1]], [outputs[0], outputs[-1]]) == pytest.approx(
+        model_fit.cubic_from_levels(inputs[0], outputs[0], inputs[-1], outputs[-1]))
+
+
+def test_nearest_cubic_misses_an_expanding_block_less_than_two_levels_do():
+    # a block that expands by 0.6 dB and then compresses, as the mixer does
+    inputs = 10e-3 * 10 ** (np.array([0, 9, 12, 15, 17, 19.5]) / 20)
+    gains_db = np.array([0, 0.15, 0.4, 0.6, 0.5, -1.0])
+    outputs = 2.0 * inputs * 10 ** (gains_db / 20)
+
+    def worst_miss(cubic):
+        return max(abs(20 * np.log10(model_fit.held_fundamental(*cubic, x) / y)) for x, y in zip(inputs, outputs))
+
+    nearest = model_fit.cubic_through_levels(inputs, outputs)
+    two = model_fit.cubic_from_levels(inputs[0], outputs[0], inputs[-1], outputs[-1])
+    assert worst_miss(nearest) < 0.6 * worst_miss(two)
+    assert nearest[0] > two[0]
+
+
+def test_nearest_cubic_rejects_garbled_levels():
+    inputs, outputs = [1e-3, 2e-3, 4e-3], [9e-3, 18e-3, 35e-3]
+    for bad in (np.nan, 0.0, -1e-3):
+        with pytest.raises(ValueError):
+            model_fit.cubic_through_levels([1e-3, bad, 4e-3], outputs)
+        with pytest.raises(ValueError):
+            model_fit.cubic_through_levels(inputs, [9e-3, bad, 35e-3])
+    with pytest.raises(ValueError):
+        model_fit.cubic_through_levels([1e-3, 4e-3, 2e-3], outputs)
+    with pytest.raises(ValueError):
+        model_fit.cubic_through_levels(inputs, outputs[:2])
+    with pytest.raises(ValueError):
+        model_fit.cubic_through_levels(inputs[:1], outputs[:1])
+
+
 def cascade_gain_db(lna, mixer, amplitude):
     return 20 * np.log10(model_fit.held_fundamental(*mixer, model_fit.held_fundamental(*lna, amplitude)) / amplitude)
 
@@ -346,7 +385,17 @@ def short_ladder(monkeypatch):
 
 def write_chain(path, a1=9.0, a3=-150.0, gain=1.7, mixer_a3=-5.7, follower=0.85, ratio=1.3, feedthrough=2e-3,
                 tau=2e-9, level_shift=0.0):
-    levels, steps, leads = model_bench.ladder()
+    """Both chain runs of a known cascade, each in its folder under path."""
+    runs = {}
+    for name, ladder in model_bench.ladders().items():
+        runs[name] = path / name
+        runs[name].mkdir()
+        write_chain_run(runs[name], ladder, a1, a3, gain, mixer_a3, follower, ratio, feedthrough, tau, level_shift)
+    return runs
+
+
+def write_chain_run(path, ladder, a1, a3, gain, mixer_a3, follower, ratio, feedthrough, tau, level_shift):
+    levels, steps, leads = ladder
     stop = steps[-1] + leads[-1] + model_bench.WINDOW
     time = np.arange(0, stop + 1e-12, 10e-12)
     rf, lo = 2.44e9, 2.43e9
@@ -375,12 +424,13 @@ def write_chain(path, a1=9.0, a3=-150.0, gain=1.7, mixer_a3=-5.7, follower=0.85,
 
 
 def test_chain_blocks_fit_known_parameters_at_the_knee(tmp_path, short_ladder):
-    write_chain(tmp_path)
-    fit = model_bench.chain_blocks(tmp_path)
+    fit = model_bench.chain_blocks(write_chain(tmp_path))
     assert fit["pin_ratio"] == pytest.approx(1.3, rel=1e-3)
     assert fit["lna_a1"] == pytest.approx(9.0, rel=1e-3)
     assert fit["lna_a3"] == pytest.approx(-150.0, rel=0.1)
-    assert fit["mixer_gain"] == pytest.approx(1.7, rel=1e-3)
+    # The knee's amplitudes are interpolated between two levels, and the
+    # nearest cubic shares the mixer's small interpolation error among all.
+    assert fit["mixer_gain"] == pytest.approx(1.7, rel=5e-3)
     assert fit["mixer_a3"] == pytest.approx(-5.7, rel=0.1)
     assert fit["ifbuf_gain"] == pytest.approx(0.85, rel=1e-3)
     assert abs(fit["ifbuf_a3"]) < 1e-3
@@ -403,47 +453,56 @@ def test_chain_blocks_fit_known_parameters_at_the_knee(tmp_path, short_ladder):
 
 
 def test_chain_blocks_reject_a_level_that_did_not_take(tmp_path, short_ladder):
-    write_chain(tmp_path, level_shift=0.5)
+    runs = write_chain(tmp_path, level_shift=0.5)
     with pytest.raises(ValueError):
-        model_bench.chain_blocks(tmp_path)
+        model_bench.chain_blocks(runs)
 
 
-def test_chain_blocks_reject_a_missing_file(tmp_path):
-    (tmp_path / "chain_setup.txt").write_text("2.44e9 2.43e9\n")
+def test_chain_blocks_reject_a_missing_file(tmp_path, short_ladder):
+    runs = write_chain(tmp_path)
+    (runs["chain_upper"] / "chain.txt").unlink()
     with pytest.raises(ValueError):
-        model_bench.chain_blocks(tmp_path)
+        model_bench.chain_blocks(runs)
 
 
 def test_chain_blocks_reject_a_garbled_setup(tmp_path, short_ladder):
-    write_chain(tmp_path)
-    (tmp_path / "chain_setup.txt").write_text("2.44e9\n")
+    runs = write_chain(tmp_path)
+    (runs["chain_lower"] / "chain_setup.txt").write_text("2.44e9\n")
     with pytest.raises(ValueError):
-        model_bench.chain_blocks(tmp_path)
+        model_bench.chain_blocks(runs)
 
 
 def test_chain_sources_add_up_to_each_level():
-    fields = model_bench.chain_fields()
-    levels, steps, leads = model_bench.ladder()
-    lines = fields["LADDER"].splitlines()
-    assert len(lines) == len(levels)
-    amplitudes = [float(line.split("sin(0 ")[1].split()[0]) for line in lines]
-    assert np.cumsum(amplitudes) == pytest.approx(model_fit.available_to_emf(levels), rel=1e-8)
-    delays = [float(line.split()[-1].rstrip("n)")) * 1e-9 for line in lines]
-    assert delays == pytest.approx(steps)
-    assert all(abs(step * 2.44e9 - round(step * 2.44e9)) < 1e-6 for step in steps)
-    assert fields["STOP"] == f"{1e9 * (steps[-1] + leads[-1] + model_bench.WINDOW):.9g}n"
-    # one node from rf_source through every source to ground
-    nodes = [line.split()[1:3] for line in lines]
-    assert nodes[0][0] == "rf_source" and nodes[-1][1] == "0"
-    assert all(nodes[i][1] == nodes[i + 1][0] for i in range(len(nodes) - 1))
+    for name, (levels, steps, leads) in model_bench.ladders().items():
+        fields = model_bench.chain_fields(name)
+        lines = fields["LADDER"].splitlines()
+        assert len(lines) == len(levels)
+        amplitudes = [float(line.split("sin(0 ")[1].split()[0]) for line in lines]
+        assert np.cumsum(amplitudes) == pytest.approx(model_fit.available_to_emf(levels), rel=1e-8)
+        delays = [float(line.split()[-1].rstrip("n)")) * 1e-9 for line in lines]
+        assert delays == pytest.approx(steps)
+        assert all(abs(step * 2.44e9 - round(step * 2.44e9)) < 1e-6 for step in steps)
+        assert fields["STOP"] == f"{1e9 * (steps[-1] + leads[-1] + model_bench.WINDOW):.9g}n"
+        # one node from rf_source through every source to ground
+        nodes = [line.split()[1:3] for line in lines]
+        assert nodes[0][0] == "rf_source" and nodes[-1][1] == "0"
+        assert all(nodes[i][1] == nodes[i + 1][0] for i in range(len(nodes) - 1))
 
 
 def test_ladder_windows_follow_their_steps():
-    levels, steps, leads = model_bench.ladder()
-    assert levels[0] == model_bench.SMALL_SIGNAL_DBM
-    assert np.all(np.diff(levels) > 0)
-    assert all(steps[i] + leads[i] + model_bench.WINDOW <= steps[i + 1] + 1e-15 for i in range(len(steps) - 1))
-    assert model_bench.LO_ALONE_START + model_bench.LO_ALONE_PERIODS / 2.43e9 <= steps[0]
+    runs = model_bench.ladders()
+    lower, upper = runs["chain_lower"], runs["chain_upper"]
+    assert lower[0][0] == model_bench.SMALL_SIGNAL_DBM
+    levels = lower[0] + upper[0]
+    assert levels == [model_bench.SMALL_SIGNAL_DBM, *model_bench.LADDER_DBM]
+    assert upper[0][0] > lower[0][-1]
+    for levels, steps, leads in runs.values():
+        assert np.all(np.diff(levels) > 0)
+        assert all(steps[i] + leads[i] + model_bench.WINDOW <= steps[i + 1] + 1e-15 for i in range(len(steps) - 1))
+        assert model_bench.LO_ALONE_START + model_bench.LO_ALONE_PERIODS / 2.43e9 <= steps[0]
+    # the halves run side by side, so neither is much longer than the other
+    stops = [steps[-1] + leads[-1] for _, steps, leads in runs.values()]
+    assert max(stops) < 1.3 * min(stops)
 
 
 def settling_steps(*time_constants):
@@ -454,17 +513,22 @@ def test_settling_figures_take_the_worst_in_either_order():
     leads = [50e-9, 25e-9, 25e-9]
     first = {"mix": settling_steps(2e-9, 3e-9, 1e-9), "if": settling_steps(1e-9, 1e-9, 4e-9)}
     second = {"if": settling_steps(1e-9, 1e-9, 4e-9), "mix": settling_steps(3e-9, 2e-9, 1e-9)}
-    assert model_bench.settling_figures(first, leads) == pytest.approx((4e-9, 2e-4))
-    assert model_bench.settling_figures(second, leads) == pytest.approx((4e-9, 2e-4))
+    assert model_bench.settling_figures(first, leads) == pytest.approx((4e-9, 6.25, 2e-4))
+    assert model_bench.settling_figures(second, leads) == pytest.approx((4e-9, 6.25, 2e-4))
 
 
-def test_settling_figures_refuse_a_short_lead():
-    with pytest.raises(ValueError):
-        model_bench.settling_figures({"mix": settling_steps(2e-9, 6e-9)}, [50e-9, 25e-9])
-    # the small-signal step has a longer lead
-    assert model_bench.settling_figures({"mix": settling_steps(9e-9, 4e-9)}, [50e-9, 25e-9])[0] == 9e-9
+def test_settling_figures_count_each_lead_in_its_own_time_constants():
+    # the slowest step is not the one with the least lead
+    assert model_bench.settling_figures({"mix": settling_steps(9e-9, 6e-9)}, [50e-9, 25e-9])[:2] == \
+        pytest.approx((9e-9, 25 / 6))
+    assert model_bench.settling_figures({"mix": settling_steps(6e-9, 9e-9)}, [25e-9, 50e-9])[:2] == \
+        pytest.approx((9e-9, 25 / 6))
+    # a step that settles at once counts as one 10 ps step
+    assert model_bench.settling_figures({"mix": settling_steps(0.0)}, [50e-9])[1] == pytest.approx(5000)
     with pytest.raises(ValueError):
         model_bench.settling_figures({"mix": settling_steps(2e-9)}, [50e-9, 25e-9])
+    with pytest.raises(ValueError):
+        model_bench.settling_figures({}, [50e-9])
 
 
 # -28 dBm comparison run
@@ -519,22 +583,29 @@ def test_deck_refuses_a_field_it_lacks(tmp_path):
 
 
 def test_chain_deck_takes_the_ladder_and_the_stop_time(tmp_path):
-    text = model_bench.deck(model_bench.DECKS["chain"], "/h/header.spice", "/h/cells.spice",
-                            fields=model_bench.chain_fields())
-    assert "$LADDER" not in text and "$STOP" not in text
-    assert f"tran 5p {model_bench.chain_fields()['STOP']} 0 10p" in text
-    assert "set num_threads=1" in text
+    for name in model_bench.ladders():
+        text = model_bench.deck(model_bench.DECKS["chain"], "/h/header.spice", "/h/cells.spice",
+                                fields=model_bench.chain_fields(name))
+        assert "$LADDER" not in text and "$STOP" not in text
+        assert f"tran 5p {model_bench.chain_fields(name)['STOP']} 0 10p" in text
+        assert "set num_threads=1" in text
 
 
 def test_engaging_levels_get_the_longer_lead():
-    levels, steps, leads = model_bench.ladder()
+    runs = model_bench.ladders()
+    levels, steps, leads = runs["chain_lower"]
+    assert leads[0] == model_bench.SMALL_SIGNAL_LEAD
     for level, lead in zip(levels[1:], leads[1:]):
         assert lead == (model_bench.ENGAGING_LEAD if level <= model_bench.ENGAGING_DBM else model_bench.LEAD)
-    for earlier, later, lead in zip(steps[1:], steps[2:], leads[1:]):
-        assert later - earlier == pytest.approx(lead + model_bench.WINDOW)
-    # every step falls on a whole rf period, so that the tone keeps its phase
-    for step in steps:
-        assert abs(step * 2.44e9 - round(step * 2.44e9)) < 1e-6
+    levels, steps, leads = runs["chain_upper"]
+    assert leads == [model_bench.UPPER_HALF_LEAD] + [model_bench.LEAD] * (len(levels) - 1)
+    for levels, steps, leads in runs.values():
+        for earlier, later, lead in zip(steps, steps[1:], leads):
+            assert later - earlier == pytest.approx(lead + model_bench.WINDOW)
+        # every step falls on a whole rf period, so that the tone keeps its phase
+        for step in steps:
+            assert abs(step * 2.44e9 - round(step * 2.44e9)) < 1e-6
+
 
 
 # follower run
