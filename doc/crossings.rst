@@ -5,8 +5,12 @@ The specification's ranges allow corners beyond the four of the sign-off.
 Every bench but the offset and pins runs was run once at each of them,
 outside CI, with ``scripts/sim --extracted BENCH CORNER`` on the merged
 netlist of the drawn core with the common-mode hold, and the schematic bias
-block, IF followers and pads, at commit 6c2534b. No block stopped working and
-no row of the specification or of the hold was missed. The IF common mode
+block, IF followers and pads, at commit 6c2534b. The RC filters before the
+followers came after that run, so the conv, settle and cmloop benches were
+run again at commit 680c7cb, which gave the gain, settling, supply, power,
+IF common mode and hold columns. The NF, S11 and K columns are from
+6c2534b, whose core and LNA are the same. No block stopped working and no
+row of the specification or of the hold was missed. The IF common mode
 with the LO running, a stretch row of the project's own, falls to 0.279 V at
 ss_hot_bcs against its 0.3 V.
 
@@ -28,7 +32,7 @@ ss_hot_bcs against its 0.3 V.
      - Hold time constant (ns)
    * - ss_hot_bcs
      - ss, 1.08 V, 85 C, bcs
-     - 20.37
+     - 20.34
      - 2.00
      - -13.51
      - 3.36
@@ -37,11 +41,11 @@ ss_hot_bcs against its 0.3 V.
      - 6.95
      - 7.79
      - 0.279
-     - 0.13
-     - 5.6
+     - 2.76
+     - 6.6
    * - ff_hot_low
      - ff, 1.08 V, 85 C, typical
-     - 21.04
+     - 20.99
      - 1.94
      - -21.52
      - 3.23
@@ -50,11 +54,11 @@ ss_hot_bcs against its 0.3 V.
      - 6.71
      - 7.53
      - 0.371
-     - 1.59
-     - 6.0
+     - 5.26
+     - 7.1
    * - ff_hot_wcs
      - ff, 1.08 V, 85 C, wcs
-     - 20.57
+     - 20.50
      - 1.95
      - -17.84
      - 3.22
@@ -63,11 +67,11 @@ ss_hot_bcs against its 0.3 V.
      - 5.99
      - 6.74
      - 0.389
-     - 3.19
-     - 6.4
+     - 6.90
+     - 7.6
    * - sf
      - sf, 1.20 V, 27 C, typical
-     - 20.06
+     - 20.01
      - 1.72
      - -20.99
      - 3.39
@@ -76,11 +80,11 @@ ss_hot_bcs against its 0.3 V.
      - 5.04
      - 6.32
      - 0.473
-     - 1.56
-     - 6.1
+     - 5.13
+     - 7.1
    * - fs
      - fs, 1.20 V, 27 C, typical
-     - 19.99
+     - 19.94
      - 1.71
      - -21.94
      - 3.36
@@ -89,8 +93,8 @@ ss_hot_bcs against its 0.3 V.
      - 5.19
      - 6.51
      - 0.516
-     - 2.17
-     - 6.2
+     - 5.88
+     - 7.2
 
 The gain, NF, S11, power and IF common mode are at ib = 10, K is the least
 over the four codes, and the supply current is taken 2 us after the supply
@@ -100,8 +104,9 @@ reference raises every current as the rppd sheet resistance falls, so the
 drop across the mixer loads grows, the mix nodes sit lowest and the
 followers' sinks have the least headroom. Its S11 is also the worst of the
 crossings. At ss_hot_bcs the chain also compresses most: the headroom bench
-reads 18.65 dB at -28 dBm, 1.72 dB under its small-signal gain, so there the
+reads 18.76 dB at -28 dBm at commit 680c7cb, 1.58 dB under its small-signal gain, so there the
 input P1dB lies below the stretch row's -28 dBm (``doc/large_signal.rst``).
-The highest gain of the crossings is 21.04 dB at ff_hot_low,
-against 23.95 dB before the large-signal path, and the gain over every case
-run, the sign-off's corners included, now spreads from 17.34 to 21.04 dB.
+The highest gain of the crossings is 20.99 dB at ff_hot_low,
+against 23.95 dB before the large-signal path. The filters' 2 pF behind
+420 ohm on each mix node raise the hold's overshoot at the crossings from
+3.2 % at most to 6.9 % at most, against the row's 20 %.

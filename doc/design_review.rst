@@ -300,7 +300,9 @@ L5 belongs to the drawn decoupling, which is not drawn yet, and stays open.
      - serious
      - A common-mode hold feeds the rectified current into the mix nodes
        from two PMOS bleeds, the rppd across the LNA tank is 650 ohm, and
-       the IF filter capacitors are 3 pF (``doc/large_signal.rst``).
+       the IF filter capacitors are 3 pF. An RC filter before each
+       follower keeps the followers from rectifying the tone's products,
+       so the IF output rises up to -15 dBm (``doc/large_signal.rst``).
      - ``make p1db-sweep`` to -15 dBm at every corner, recorded in
        ``doc/p1db_sweep.md``, and the cmloop rows at every corner
    * - E3
@@ -309,7 +311,8 @@ L5 belongs to the drawn decoupling, which is not drawn yet, and stays open.
        were at the fit.
      - serious
      - The chain run steps through several levels and each corner is
-       fitted at its own knee, one held cubic a block.
+       fitted at its own knee, one held cubic a block, each the nearest in
+       dB to the levels up to the knee.
      - the model's gain row at -28 dBm at every corner, and the sweep's
        table of model against transistors
    * - L2
@@ -332,10 +335,12 @@ L5 belongs to the drawn decoupling, which is not drawn yet, and stays open.
      - A common-mode recovery of 0.1 us or more leaves the large-signal
        windows reading a transient.
      - serious
-     - The hold's time constant is at most 10 ns at every corner, and it
-       engages from off within 50 ns of a tone.
-     - the cm_hold_time_constant row, and the settling that the model bench
-       states for its windows
+     - The hold's time constant is at most 10 ns at every corner once
+       engaged. Engaging from off takes up to 36 ns at ss_cold, so those
+       levels of the chain run get leads of 200 and 250 ns.
+     - the cm_hold_time_constant row, and the model_chain_settling row,
+       which holds every lead of the chain run at five of its step's time
+       constants or more
    * - P1
      - The retune raised the small-signal gain by 2.4 dB and the transistor
        P1dB fell to -30.92 dBm at tt and -33.14 dBm at ss_hot.

@@ -287,13 +287,38 @@ Followers fitted without the mixer's rf
 Model fault refused instead of failing
    With the hold in place, the model fault's starved mixer settles with a
    50 ns time constant after the -45 dBm step of the chain run, and the
-   model bench refuses a window that opens fewer than five time constants
-   after its step. The row then gives no value, and the fault is not counted
-   as caught. Not fixed yet; the fault stands in ``signoff/pending``.
+   model bench refused a window that opened fewer than five time constants
+   after its step. The row then gave no value, and the fault was not counted
+   as caught. The bench now prints the least lead of any step in its own
+   time constants, chain_lead_time_constants, and the row
+   model_chain_settling holds it at five or more, so a short lead still
+   fails while a broken chain prints its gain. Run by hand at ss_cold on a
+   copy with the fault's patch, the model's gain read 4.97 dB against the
+   row's 14 dB, and the settling row read 1.0.
 
 Model low at -28 dBm where the chain expands
    Below its knee the chain expands by up to 0.6 dB at -28 dBm at tt,
-   ss_cold and ff_cold. A compressive cubic held at its peak cannot follow,
-   and the model read 1.09 dB below the transistors at ff_cold in the CI run
-   of d666bc2, while its P1dB lay within 0.13 dB of the sweep. Not fixed
-   yet; the row stands in ``signoff/pending``.
+   ss_cold and ff_cold. Each block's cubic went through -45 dBm and the
+   knee alone, and a compressive cubic held at its peak cannot follow the
+   rise in between. The model read 1.09 dB below the transistors at ff_cold
+   in the CI run of d666bc2. Each block's held cubic is now the nearest in
+   dB to every level of the ladder below the knee and to the knee itself,
+   which shares the miss between the small-signal gain, the expansion and
+   the knee. The model bench at ss_cold, run by hand at commit 680c7cb,
+   read 0.64 dB at -28 dBm, 0.16 dB at -55 dBm and a P1dB of -24.75 dBm.
+
+IF output falling above -18 dBm
+   At tt and ff_cold the IF output stopped rising above -20 dBm and fell by
+   up to 0.03 dB a step to -15 dBm. The mixer's output still rose there. A
+   strong tone leaves up to 95 mV of RF and 72 mV of LO products on each mix
+   node at ff_cold, and a source follower tracks their peaks better than
+   their troughs, so it rectifies them and loses IF gain as they grow, 2.25
+   dB at -21 dBm and 2.58 dB at -15 dBm.
+   Twice the IF filter capacitance at the mix nodes (6 pF) made the output
+   rise at tt, but at ff_cold it still fell 0.4 mV from -17 to -15 dBm, and
+   the hold's overshoot rose from 2 to 9.5 %. An RC filter of 420 ohm and
+   2 pF before each follower gate, in the followers' block, takes the
+   products off the gates. The followers' loss then stays at 1.40 dB at
+   ff_cold from -17 to -15 dBm, and the IF output rises at every step. Both were
+   run on the merged extraction of the core at commit abdd78c with the
+   change added to the netlist by hand.

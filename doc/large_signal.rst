@@ -6,7 +6,7 @@ mean current rises, and the quad hands that current to both mix nodes. Before
 this change a -28 dBm tone at ss_hot took 1.3 mA more from the mixer supply
 and pulled the mix nodes' common mode from 0.707 V to 0.468 V, so that the
 quad and the Gm pair fell into triode and the IF output fell as the input
-rose. The chain now has three changes against this collapse:
+rose. The chain now has four changes against this collapse:
 
 - A common-mode hold (``circuits/cmhold.sp``) senses the mix nodes through
   two 48 kohm rhigh resistors and feeds the rectified current back into them
@@ -21,6 +21,11 @@ rose. The chain now has three changes against this collapse:
 - The IF filter capacitors at the mix nodes are 3 pF instead of 1 pF. The
   strong tone's RF and LO products at the mix nodes otherwise drive the
   followers into slewing, which cost up to 1 dB of IF at -28 dBm.
+- An RC filter of 420 ohm and 2 pF sits before each follower gate. Above
+  -20 dBm up to 95 mV of RF and 72 mV of LO products are left on each mix
+  node, and a follower, which tracks their peaks better than their troughs,
+  rectified them and lost IF gain as they grew. Without the filter the IF
+  output stopped rising above -20 dBm at tt and ff_cold.
 
 The hold is a loop with one dominant pole at the bleed gates. Its rows in
 ``signoff/frontend.toml`` (cm_hold_overshoot, cm_hold_time_constant,
@@ -167,8 +172,8 @@ quad's floor binds. The IF output no longer collapses. Above about -20 dBm
 the LNA's cascode limits, and at tt and ff_cold the IF stays flat within
 0.03 dB there instead of rising.
 
-The headroom bench (``scripts/sim --extracted headroom CORNER``, -28 dBm, on
-the same netlist) gives these figures.
+The headroom bench (``scripts/sim --extracted headroom CORNER``, -28 dBm,
+on the merged extraction at commit 680c7cb) gives these figures.
 
 .. list-table::
    :header-rows: 1
@@ -180,20 +185,20 @@ the same netlist) gives these figures.
      - On quad Vds at the LO peak (V)
      - Gm drain at the LO zero crossing (V)
    * - ss_hot
-     - 19.70
+     - 19.72
      - 0.666
-     - 0.361
-     - 0.059
+     - 0.360
+     - 0.060
      - 0.103
    * - ss_hot_bcs
-     - 18.65
+     - 18.76
      - 0.645
-     - 0.319
-     - 0.057
+     - 0.318
+     - 0.059
      - 0.103
 
-At the ss_hot_bcs crossing the chain loses 1.72 dB at -28 dBm against its
-small-signal 20.37 dB, so there the input P1dB lies below -28 dBm. That
+At the ss_hot_bcs crossing the chain loses 1.58 dB at -28 dBm against its
+small-signal 20.34 dB, so there the input P1dB lies below -28 dBm. That
 crossing is outside the sign-off's corners and was run once. The headroom
 rule of every MOS at least 50 mV above its saturation voltage
 is not met at -28 dBm at ss_hot. The on quad device works as a switch with

@@ -15,7 +15,9 @@ sets every current. Its resistor is made of the same rppd unit as the mixer
 loads, so the Gilbert cell's gm·RL holds to first order over process, supply
 and temperature. Under a strong tone the tail-less Gm pair rectifies the RF,
 and a common-mode hold feeds the extra current into the mix nodes from two
-PMOS bleeds, so that the mix nodes stay where they sit at small signals
+PMOS bleeds, so that the mix nodes stay where they sit at small signals.
+An RC filter before each follower takes the tone's RF and LO products off
+its gate, so that the IF output keeps rising up to -15 dBm
 (`doc/large_signal.rst`).
 
 ```
@@ -129,7 +131,12 @@ double-sideband estimate, because image noise is not counted. ngspice has no
 periodic noise analysis, so the bench holds the quad in one state by tying
 its gates 0.3 V either side of lo_cm, and the mixer's share of the held
 chain is scaled by (pi/2)^2. The bleeds of the hold are in that .noise run,
-and carry no current at small signals. The held chain passes 11.5 dB less
+and carry no current at small signals. The run ends at the mix nodes, so
+the followers and the 420 ohm resistors of their RC filters are not in it.
+By hand, 4kTR of 420 ohm gives 3.7 nV/rtHz across the two gates, which
+the 19 dB from the pin to the mix nodes at ss_cold refers to about
+0.4 nV/rtHz at the pin, against the LNA's added 1.0 nV/rtHz. That estimate
+was not run. The held chain passes 11.5 dB less
 than the LNA alone at tt (14.0 dB at ss_cold), because the 3 pF IF
 capacitors shunt the mix nodes at the RF, and the measurement refuses a hold
 that passes more than 20 dB less.
@@ -270,7 +277,7 @@ One block a file in `circuits/`, each device with the reason for its size.
 | cmhold.sp | cmhold | common-mode hold of the mix nodes: rhigh sense, rppd reference below the quiet common mode, error amplifier, two 300 um PMOS bleeds |
 | core.sp | core | the four above, the drawn core |
 | bias.sp | bias | beta multiplier with 34 rppd units, start-up, power-down, the four LNA codes, estimated wire loads |
-| ifbuf.sp | ifbuf | two source followers and their mirrored sinks, estimated wire loads |
+| ifbuf.sp | ifbuf | two source followers, each behind an RC filter of 420 ohm and 2 pF, and their mirrored sinks, estimated wire loads |
 | decoupling.sp | decoupling | 34 pF of MOS capacitance across a supply and 34 pF behind 5 ohm |
 | inductors.sp | ind | lumped inductor with the series resistance for its Q at 2.44 GHz |
 | frontend.sp | cotton_rx, periphery, signal_pad, supply_pad | the chip: the core, and around it the bias block, the followers, Ls, Ld, the decoupling, the pads with their ESD diodes and supply clamps, and the wire loads of the routes outside the core, each with the length it assumes |
@@ -302,9 +309,9 @@ stepped at 1 ps. Its input is the voltage at the rf_in pin.
 
 | block | equation | parameters, from block runs at the same corner |
 |---|---|---|
-| lna | y = s·(a1·x + a3·x^3), x = rf_in + n | a1 and a3 through -45 dBm and the chain run's knee; n a seeded Gaussian sequence whose density is the LNA's added noise from .noise, referred to the pin |
-| mixer | mix = pole(s·(pi/2)·(Gc·y + a3·y^3)·sign(lo_p - lo_n)) + k_ft·(lo_p - lo_n) | Gc and a3 through the same two levels, k_ft from the stretch of that run with no RF tone, the pole from the follower run |
-| ifbuf | if_p - if_n = pole(s·(g·mix + a3·mix^3)) | g and a3 through the same two levels of the chain run, which probes if_p and if_n, the pole from an ac sweep of the follower run, driven through a copy of the mixer's rppd loads and 3 pF |
+| lna | y = s·(a1·x + a3·x^3), x = rf_in + n | a1 and a3 nearest to the chain run's levels from -45 dBm up to its knee; n a seeded Gaussian sequence whose density is the LNA's added noise from .noise, referred to the pin |
+| mixer | mix = pole(s·(pi/2)·(Gc·y + a3·y^3)·sign(lo_p - lo_n)) + k_ft·(lo_p - lo_n) | Gc and a3 nearest to the same levels, k_ft from the stretch of that run with no RF tone, the pole from the follower run |
+| ifbuf | if_p - if_n = pole(s·(g·mix + a3·mix^3)) | g and a3 nearest to the same levels of the chain run, which probes if_p and if_n, the pole from an ac sweep of the follower run, driven through a copy of the mixer's rppd loads and 3 pF |
 | bias | s = 1 - exp(-(t - t_on - delay)/tau) after the supply passes its threshold and after en, 0 while off | threshold, delay and time constant for each event from a settle run of the bias block with the core and followers as its load |
 
 Each compressive cubic is held at its peak beyond it, so that the model stays
@@ -313,15 +320,21 @@ where a high level lies beyond the peak. The pi/2 makes Gc the measured
 conversion gain, because a square wave passes 2/pi of its fundamental. The
 follower cubic is not in the plan's table. It is fitted in the chain run and
 not in the follower run, because near the knee the mix nodes carry the
-strong tone's RF and LO products beside the IF, and the followers lose
-gain to them that a run with the IF alone does not show.
+strong tone's RF and LO products beside the IF. The followers' RC filters
+take most of them off the gates, but the fit stays in the chain run, where
+whatever is left acts.
 
 Each corner is fitted at its own knee. The chain run steps from -45 dBm
-through a ladder from -36 to -16 dBm in 2 dB steps, and the knee is the
-level at which the chain's own gain, IF over pin, has fallen 1 dB below its
-gain at -45 dBm, interpolated between the two levels around it. Each block's
-cubic goes through its amplitudes at -45 dBm and at the knee, interpolated
-the same way. A chain that never falls 1 dB is fitted at -16 dBm.
+through a ladder of -36, -33, -30 and -28 dBm and then -26 to -16 dBm, and
+the knee is the level at which the chain's own gain, IF over pin, has
+fallen 1 dB below its gain at -45 dBm, interpolated between the two levels
+around it. Each block's held cubic is the one nearest in dB to its
+amplitudes at every level below the knee and at the knee, interpolated the
+same way. Below the knee the transistors expand by up to 0.6 dB, which a
+compressive cubic cannot follow, and the nearest cubic shares that miss
+between the small-signal gain, the expansion and the knee instead of
+putting it all at -28 dBm. A chain that never falls 1 dB is fitted up to
+-16 dBm.
 
 The model bench is one command bench, `python3 -m measure.model_bench`,
 listing core, bias and ifbuf. At each corner it writes its decks from
@@ -332,7 +345,8 @@ them in parallel on one thread each:
 
 | run | deck | what it gives |
 |---|---|---|
-| chain | 2 us transient, LO alone to 200 ns, -45 dBm from 200 ns, then -36 to -16 dBm in 2 dB steps every 150 ns, each read over 100 ns after a 50 ns lead | pin ratio, the knee, LNA, mixer and follower a1 and a3, k_ft, the settling after each step, the IF level and mix common mode at the knee for the follower run |
+| chain_lower | 1.45 us transient, LO alone to 200 ns, -45 dBm from 200 ns with a 50 ns lead, then -36, -33 and -30 dBm with 200 ns leads and -28 dBm with 100 ns, each read over 100 ns after its lead | pin ratio, k_ft, the lower half of the ladder, the settling after each step |
+| chain_upper | 1.35 us transient, -26 dBm from 200 ns with a 250 ns lead, then -24, -22, -19 and -16 dBm with 100 ns leads | the upper half of the ladder and its settling; with chain_lower, the knee, the LNA, mixer and follower a1 and a3, and the IF level and mix common mode at the knee for the follower run |
 | lna_noise | .noise at lna_out with the LO held, noiseless source | LNA noise density and NF |
 | ifbuf | ac sweep and two 10 MHz levels at the chain's mix common modes, bias block and followers alone | follower pole and output common mode, mixer output pole, and the followers' gain at the knee beside the chain's |
 | bias | 1 us supply ramp, en low from 5 to 6 us | bias threshold, delays and time constants |
@@ -342,13 +356,18 @@ them in parallel on one thread each:
 Then it compiles the model with the fitted parameters, runs it at -55 dBm
 and -28 dBm and from -45 to -10 dBm in 1 dB steps, and prints the model's
 gain, the transistors' gain, gain_error_db, large_signal_gain_error_db and
-ip1db_dbm. No parameter comes from either conv run. The lead of 50 ns before
-each window of the chain run is five times the 10 ns that the common-mode
-hold's row allows, and the bench measures the time constant of the mix and
-IF common modes after every step and refuses a lead of fewer than five. The bench also prints chain_circuit_equations, the size of the
-chain run's matrix, which is 782 with the merged extracted core and 698
-with the schematic core, and a row of the project's own holds it at 740 or
-more. Every block run must also show in its log that ngspice ignored the
+ip1db_dbm. No parameter comes from either conv run. The two halves of the
+chain run go side by side, each on one thread, and the upper half starts
+from the quiet state. The common-mode hold engages from off at the first
+levels of each half, where its recovery takes up to 36 ns at ss_cold, so
+those levels get the longer leads. The bench measures the time constant of
+the mix and IF common modes after every step and prints the least lead in
+its own step's time constants, chain_lead_time_constants, which the row
+model_chain_settling holds at five or more. A chain that settles too slowly
+thus fails a row and still prints its gain. The bench also prints
+chain_circuit_equations, the size of the lower chain run's matrix, which is
+856 with the merged extracted core and 762 with the schematic core, and a
+row of the project's own holds it at 800 or more. Every block run must also show in its log that ngspice ignored the
 copy of core in `frontend.sp`. Each run folder holds `model.json` with the figures, the
 block figures, the parameters and the model's gain curve.
 
