@@ -37,6 +37,10 @@ MODEL_BLOCKS = {
     "bias": ["supply_delay_ns", "supply_tau_ns", "enable_delay_ns", "enable_tau_ns"],
 }
 BLOCK_TITLES = {"lna": "LNA", "mixer": "mixer", "ifbuf": "IF followers"}
+# rppd of each follower's RC filter at tt, from an operating point of the
+# kit's model, and the source it is referred to
+FILTER_OHMS = 420.0
+SOURCE_OHMS = 50.0
 CORNER_COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 FIGURE_SIZE = (6, 4)
 FIGURE_DPI = 100
@@ -335,15 +339,28 @@ def read_sweep(path):
 
 # cascade budget
 
-def cascade_budget(gains_db, lna_nf_db, chain_nf_db):
+def filter_share(pin_ratio, lna_gain_db, mixer_gain_db, ohms=FILTER_OHMS, source_ohms=SOURCE_OHMS):
+    """Added noise factor of the two resistors of the followers' RC filters,
+    referred to the source EMF through the pin ratio and the LNA's and
+    mixer's voltage gains, for one sideband."""
+    values = [pin_ratio, lna_gain_db, mixer_gain_db, ohms, source_ohms]
+    if not all(math.isfinite(value) for value in values) or pin_ratio <= 0 or ohms < 0 or source_ohms <= 0:
+        raise DatasheetError("the filter's share needs a positive pin ratio and resistances and finite gains")
+    gain = pin_ratio * 10 ** ((lna_gain_db + mixer_gain_db) / 20)
+    return 2 * ohms / (source_ohms * gain ** 2)
+
+
+def cascade_budget(gains_db, lna_nf_db, chain_nf_db, followers_share=0.0):
     """Friis budget of the LNA, mixer and IF followers. Each block's share is its
     added noise factor referred to the source, so no power gain enters. The
     mixer's share is what the held chain adds to the LNA alone, and the
-    followers' is taken as zero."""
+    followers' is given."""
     lna, chain = 10 ** (lna_nf_db / 10), 10 ** (chain_nf_db / 10)
     if chain < lna:
         raise DatasheetError("the chain's noise figure is below the LNA's")
-    shares = {"lna": lna - 1, "mixer": chain - lna, "ifbuf": 0.0}
+    if not followers_share >= 0:
+        raise DatasheetError("the followers' share must not be negative")
+    shares = {"lna": lna - 1, "mixer": chain - lna, "ifbuf": followers_share}
     rows, total_gain, total_factor = [], 0.0, 1.0
     for block in ("lna", "mixer", "ifbuf"):
         total_gain += gains_db[block]
@@ -804,7 +821,8 @@ def gather(arguments):
 
     model = models[TYPICAL][0]
     gains = {block: model["blocks"][block]["gain_db"] for block in BLOCK_TITLES}
-    budget = cascade_budget(gains, noise_figures["lna_nf_db"], noise_figures["cascade_nf_friis_db"])
+    followers = filter_share(model["blocks"]["lna"]["pin_ratio"], gains["lna"], gains["mixer"])
+    budget = cascade_budget(gains, noise_figures["lna_nf_db"], noise_figures["cascade_nf_friis_db"], followers)
 
     subcircuits, parameters = read_netlist(ROOT / "circuits" / "frontend.sp")
     found = collect(subcircuits, parameters, "cotton_rx", "cotton_rx", {"core", "bias", "ifbuf", "decoupling"}, {})
@@ -881,7 +899,7 @@ def budget_lines(inputs):
     noise_figures = inputs.noise
     rows = []
     for row in inputs.budget:
-        share = f"{row['share']:.3f}" if row["block"] != "ifbuf" else "0, taken as negligible"
+        share = f"{row['share']:.3f}" if row["block"] != "ifbuf" else f"{row['share']:.3f}, estimated"
         rows.append([BLOCK_TITLES[row["block"]], f"{row['gain_db']:.2f}", share,
                      f"{row['total_gain_db']:.2f}", f"{row['total_nf_db']:.2f}"])
     last = inputs.budget[-1]
@@ -894,8 +912,10 @@ def budget_lines(inputs):
         f"The LNA's noise figure is the noise bench's at {noise_figures['nf_frequency_ghz']:g} GHz on the "
         "extracted core. ngspice has no periodic noise analysis, so the chain's noise figure is the noise "
         "bench's Friis estimate, made with the quad held in one state and the mixer's share of the held chain "
-        "scaled by (pi/2)^2. Image noise is not counted. The followers' share is taken as negligible behind "
-        "the mixer's gain, and no figure for it was run.", "",
+        "scaled by (pi/2)^2. Image noise is not counted. The followers' share is an estimate by hand: the "
+        f"thermal noise of the two {FILTER_OHMS:.0f} ohm resistors of their RC filters, referred to the "
+        "source through the pin ratio and the LNA's and mixer's gains, for one sideband. The followers' "
+        "transistors are not counted, and no noise run of the followers was made.", "",
         "The gains are the model bench's block figures, voltage gains in dB. The LNA's is from the rf_in pin "
         "to lna_out at the RF, the mixer's from lna_out to the differential mix nodes at the IF, and the "
         "followers' from the mix nodes to the differential IF pins. Each block's added noise factor is "

@@ -312,6 +312,32 @@ def test_budget_known_case():
     assert [row["total_nf_db"] for row in rows] == pytest.approx([3.0103, 4.7712, 4.7712], abs=1e-4)
 
 
+def test_budget_takes_the_followers_share():
+    rows = datasheet.cascade_budget({"lna": 10.0, "mixer": 5.0, "ifbuf": -2.0},
+                                    10 * math.log10(2), 10 * math.log10(3), 0.5)
+    assert [row["share"] for row in rows] == pytest.approx([1.0, 1.0, 0.5])
+    assert rows[-1]["total_nf_db"] == pytest.approx(10 * math.log10(3.5), abs=1e-4)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cascade_budget({"lna": 10.0, "mixer": 5.0, "ifbuf": -2.0}, 2.0, 3.0, -0.1)
+
+
+def test_filter_share_known_case():
+    # 2 x 50 ohm behind a gain of 10 from the source: 100 / (50 x 100)
+    assert datasheet.filter_share(1.0, 20.0, 0.0, 50.0) == pytest.approx(0.02)
+    # the pin ratio and the mixer's gain count as the lna's does
+    assert datasheet.filter_share(2.0, 14.0, 0.0, 50.0) == pytest.approx(0.02, rel=0.01)
+    assert datasheet.filter_share(1.0, 14.0, 6.0, 50.0) == pytest.approx(0.02)
+    assert datasheet.filter_share(1.0, 20.0, 0.0, 100.0) == pytest.approx(0.04)
+
+
+def test_filter_share_refuses_garbled_inputs():
+    for arguments in [(0.0, 20.0, 0.0), (1.0, math.nan, 0.0), (1.0, 20.0, math.inf), (-1.0, 20.0, 0.0)]:
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.filter_share(*arguments)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.filter_share(1.0, 20.0, 0.0, -50.0)
+
+
 def test_budget_chain_quieter_than_lna_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.cascade_budget({"lna": 10.0, "mixer": 5.0, "ifbuf": -2.0}, 2.0, 1.5)
