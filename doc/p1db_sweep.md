@@ -1,7 +1,7 @@
-<!-- made by make p1db-sweep (scripts/p1db_sweep.py) from runs at commit 6c2534b with a clean tree, on the extracted core with the schematic bias block and IF followers -->
+<!-- made by make p1db-sweep (scripts/p1db_sweep.py) from runs at commit 680c7cb with a clean tree, on the extracted core with the schematic bias block and IF followers -->
 # Input P1dB sweep
 
-The conversion-gain bench ran on the extracted core with the schematic bias block and IF followers at the corners tt, ss_hot, ss_cold and ff_cold, with `scripts/sim --extracted conv CORNER prf_dbm=LEVEL`. The RF tone's available power from the 50 ohm source was -45 and -40 dBm and then -35 to -15 dBm in 1 dB steps, 92 runs in all. The runs were made at commit 6c2534b with a clean tree. The gain of every run is in `p1db_sweep.csv` beside this page, and its IF amplitude in the table under IF amplitude.
+The conversion-gain bench ran on the extracted core with the schematic bias block and IF followers at the corners tt, ss_hot, ss_cold and ff_cold, with `scripts/sim --extracted conv CORNER prf_dbm=LEVEL`. The RF tone's available power from the 50 ohm source was -45 and -40 dBm and then -35 to -15 dBm in 1 dB steps, 92 runs in all. The runs were made at commit 680c7cb with a clean tree. The gain of every run is in `p1db_sweep.csv` beside this page, and its IF amplitude in the table under IF amplitude.
 
 The input P1dB is the available power at which the gain has fallen 1 dB below the small-signal gain, the gain at -45 dBm. It is interpolated linearly between the two neighbouring levels that straddle it. The model's P1dB is `figures.ip1db_dbm` of `build/signoff/frontend/spec/model/CORNER/model.json` from the last sign-off run, as found when this page was written.
 
@@ -11,10 +11,10 @@ The IF output rises up to -15 dBm when the differential IF tone amplitude of eac
 
 | corner | small-signal gain | transistor P1dB | model P1dB | transistors minus model | IF rising up to -15 dBm |
 |---|---|---|---|---|---|
-| tt | 19.87 dB | -24.93 dBm | -24.91 dBm | -0.02 dB | no, first falls at -18 dBm, largest fall 0.01 dB at -15 dBm |
-| ss_hot | 20.24 dB | -26.61 dBm | -26.48 dBm | -0.12 dB | yes |
-| ss_cold | 17.33 dB | -24.99 dBm | -24.96 dBm | -0.03 dB | yes |
-| ff_cold | 19.05 dB | -24.74 dBm | -24.78 dBm | 0.04 dB | no, first falls at -20 dBm, largest fall 0.03 dB at -15 dBm |
+| tt | 19.83 dB | -24.47 dBm | -24.91 dBm | 0.44 dB | yes |
+| ss_hot | 20.17 dB | -26.32 dBm | -26.48 dBm | 0.16 dB | yes |
+| ss_cold | 17.26 dB | -24.48 dBm | -24.96 dBm | 0.48 dB | yes |
+| ff_cold | 19.03 dB | -24.03 dBm | -24.78 dBm | 0.75 dB | yes |
 
 ![conversion gain and IF amplitude against available input power](p1db_sweep.png)
 
@@ -26,29 +26,29 @@ Differential IF tone amplitude in mV, failed where the run failed.
 
 | available power | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| -45 dBm | 60.4 | 60.4 | 44.1 | 56.8 |
-| -40 dBm | 107.6 | 107.1 | 78.4 | 101.2 |
-| -35 dBm | 193.5 | 189.2 | 140.6 | 182.9 |
-| -34 dBm | 218.3 | 211.8 | 158.4 | 207.2 |
-| -33 dBm | 246.4 | 237.1 | 179.0 | 235.0 |
-| -32 dBm | 278.5 | 265.2 | 202.7 | 266.5 |
-| -31 dBm | 315.0 | 296.3 | 230.2 | 302.7 |
-| -30 dBm | 356.3 | 330.2 | 261.4 | 343.9 |
-| -29 dBm | 401.5 | 366.2 | 295.3 | 389.4 |
-| -28 dBm | 447.7 | 402.7 | 328.6 | 435.5 |
-| -27 dBm | 489.4 | 437.2 | 357.4 | 475.2 |
-| -26 dBm | 522.2 | 467.3 | 379.4 | 504.2 |
-| -25 dBm | 545.7 | 491.5 | 394.8 | 523.2 |
-| -24 dBm | 561.6 | 510.1 | 404.9 | 534.8 |
-| -23 dBm | 572.0 | 523.9 | 411.3 | 541.2 |
-| -22 dBm | 578.5 | 533.9 | 415.4 | 544.3 |
-| -21 dBm | 582.4 | 541.0 | 418.2 | 545.1 |
-| -20 dBm | 584.3 | 546.0 | 420.3 | 544.5 |
-| -19 dBm | 585.0 | 549.3 | 422.0 | 543.1 |
-| -18 dBm | 585.0 | 551.6 | 423.4 | 541.3 |
-| -17 dBm | 584.6 | 553.0 | 424.6 | 539.2 |
-| -16 dBm | 583.8 | 553.9 | 425.6 | 537.1 |
-| -15 dBm | 582.8 | 554.4 | 426.3 | 535.0 |
+| -45 dBm | 60.1 | 59.9 | 43.8 | 56.7 |
+| -40 dBm | 107.1 | 106.3 | 77.8 | 101.0 |
+| -35 dBm | 193.1 | 188.0 | 139.8 | 183.2 |
+| -34 dBm | 218.0 | 210.7 | 157.6 | 207.7 |
+| -33 dBm | 246.4 | 235.9 | 178.2 | 235.9 |
+| -32 dBm | 278.9 | 264.2 | 202.1 | 268.2 |
+| -31 dBm | 316.1 | 295.5 | 229.9 | 305.5 |
+| -30 dBm | 358.4 | 329.8 | 261.7 | 348.4 |
+| -29 dBm | 405.2 | 366.4 | 296.6 | 396.4 |
+| -28 dBm | 453.8 | 403.7 | 331.6 | 446.2 |
+| -27 dBm | 498.8 | 439.3 | 362.8 | 491.0 |
+| -26 dBm | 535.4 | 470.6 | 388.3 | 526.0 |
+| -25 dBm | 563.1 | 496.1 | 407.9 | 551.8 |
+| -24 dBm | 583.3 | 516.0 | 423.0 | 570.3 |
+| -23 dBm | 597.9 | 531.0 | 434.7 | 583.6 |
+| -22 dBm | 608.3 | 542.2 | 444.1 | 593.0 |
+| -21 dBm | 615.6 | 550.4 | 451.8 | 599.7 |
+| -20 dBm | 620.7 | 556.3 | 458.5 | 604.3 |
+| -19 dBm | 624.2 | 560.5 | 464.2 | 607.3 |
+| -18 dBm | 626.4 | 563.4 | 469.0 | 609.3 |
+| -17 dBm | 627.9 | 565.5 | 472.9 | 610.6 |
+| -16 dBm | 628.8 | 566.9 | 476.0 | 611.3 |
+| -15 dBm | 629.3 | 567.9 | 478.5 | 611.6 |
 
 ## Failed runs
 
