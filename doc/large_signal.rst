@@ -139,8 +139,9 @@ Results on the drawn core
 -------------------------
 
 ``make p1db-sweep`` ran the conv bench on the merged extraction of the drawn
-core with the hold at commit 6c2534b, at every corner from -45 to -15 dBm
-(``doc/p1db_sweep.md``). None of the 92 runs failed.
+core with the hold and the schematic followers with their RC filters at
+commit 680c7cb, at every corner from -45 to -15 dBm (``doc/p1db_sweep.md``).
+None of the 92 runs failed.
 
 .. list-table::
    :header-rows: 1
@@ -150,27 +151,70 @@ core with the hold at commit 6c2534b, at every corner from -45 to -15 dBm
      - Input P1dB (dBm)
      - IF rising up to -15 dBm
    * - tt
-     - 19.87
-     - -24.93
-     - no, 0.01 dB lower at -18 dBm than at -19 dBm
+     - 19.83
+     - -24.47
+     - yes
    * - ss_hot
-     - 20.24
-     - -26.61
+     - 20.17
+     - -26.32
      - yes
    * - ss_cold
-     - 17.33
-     - -24.99
+     - 17.26
+     - -24.48
      - yes
    * - ff_cold
-     - 19.05
-     - -24.74
-     - no, 0.03 dB lower at -15 dBm than at -20 dBm
+     - 19.03
+     - -24.03
+     - yes
 
 The stretch row's -28 dBm is met on the transistors at every corner. The aim
 of -25 dBm is met at tt, ss_cold and ff_cold and missed at ss_hot, where the
-quad's floor binds. The IF output no longer collapses. Above about -20 dBm
-the LNA's cascode limits, and at tt and ff_cold the IF stays flat within
-0.03 dB there instead of rising.
+quad's floor binds. Above about -20 dBm the LNA's cascode limits, and the IF
+output rises by 0.3 to 5 mV a step up to -15 dBm.
+
+IF output above the knee
+------------------------
+
+The sweep at commit 6c2534b, before the RC filters, showed the IF output
+flat above -20 dBm at tt and ff_cold, and falling by up to 0.03 dB a step
+(0.01 dB from -19 to -18 dBm at tt, 10 mV in all from -21 to -15 dBm at
+ff_cold). Two changes were tried on the merged extraction at commit
+abdd78c, each written into the netlist by hand and run as the conv bench
+with the inner nodes saved, which give the followers' loss from the mix
+nodes to the IF pins. The row without a change takes its IF from that
+sweep and its loss from such a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - IF at ff_cold, -20 / -18 / -17 / -16 / -15 dBm (mV)
+     - Followers' loss at -15 dBm, ff_cold (dB)
+     - ss_cold gain (dB)
+   * - none, from the sweep at 6c2534b
+     - 544.5 / 541.3 / 539.2 / 537.1 / 535.0
+     - 2.58
+     - 17.34
+   * - IF filter capacitors of 6 pF at the mix nodes
+     - 588.3 / 590.7 / 590.9 / 590.7 / 590.3
+     - 1.78
+     - 17.30
+   * - RC filter of 1 kohm and 2 pF before each follower
+     - 602.7 / 607.9 / 609.2 / 609.9 / 610.2
+     - 1.42
+     - 17.19
+   * - chosen: RC filter of 420 ohm and 2 pF
+     - not run / not run / 610.6 / 611.3 / 611.6
+     - 1.40
+     - 17.27
+
+The 6 pF capacitors halved the products at the mix nodes, and the output
+rose at tt, but at ff_cold it still fell from -17 dBm, and they raised the
+hold's overshoot from 2 % to 9.5 % at ss_hot. The RC filters act only on the
+followers' gates, so the followers' loss stays flat up to -15 dBm. The
+420 ohm filter has less than half the 1 kohm one's noise power and half
+its gain loss at ss_cold. Its 2 pF behind 420 ohm on each mix node raises the
+hold's overshoot to at most 6.9 % (``doc/crossings.rst``).
 
 The headroom bench (``scripts/sim --extracted headroom CORNER``, -28 dBm,
 on the merged extraction at commit 680c7cb) gives these figures.

@@ -23,32 +23,33 @@ CHAIN_NAMES = ["v(rf_source)", "v(rf_in)", "v(xdut.lna_out)", "v(xdut.mix_p)", "
                "v(if_p)", "v(if_n)"]
 
 # stretches of the chain run
-# The chain runs as two transients side by side. In the first the lo runs
-# alone, then comes the small-signal level and the lower half of a ladder
-# past the knee of every corner. The second starts its upper half from the
-# quiet state. Each level is held for a lead and then a window of one if
-# period, which the fit reads. The bench prints the time constant of the mix
-# and if common modes after every step and the drift across every window,
-# and the least lead of any step in its time constants.
+# The chain runs as three transients side by side. In the first the lo runs
+# alone, then comes the small-signal level and the lower part of a ladder
+# past the knee of every corner. The other two start their parts of the
+# ladder from the quiet state, the strongest levels alone, because they are
+# the slowest to simulate. Each level is held for a lead and then a window of
+# one if period, which the fit reads. The bench prints the time constant of
+# the mix and if common modes after every step and the drift across every
+# window, and the least lead of any step in its time constants.
 LO_ALONE_START = 150e-9
 LO_ALONE_PERIODS = 100
 SMALL_SIGNAL_DBM = -45.0
 SMALL_SIGNAL_STEP = 200e-9
 SMALL_SIGNAL_LEAD = 50e-9
 LADDER_DBM = (-36.0, -33.0, -30.0, -28.0, -26.0, -24.0, -22.0, -19.0, -16.0)
-UPPER_HALF_DBM = -27.0
+CHAIN_RUNS = {"chain_lower": -np.inf, "chain_middle": -27.0, "chain_upper": -20.0}
 LADDER_START = 350e-9
-UPPER_HALF_START = 200e-9
+LATER_START = 200e-9
 WINDOW = 100e-9
 
 # The common-mode hold engages from off at the first levels of the ladder
-# and at the first of the upper half, and there its recovery is slower than
-# the 10 ns it keeps once engaged (up to 36 ns at ss_cold), so those levels
-# get a lead of 200 ns, and the upper half's first 250 ns as it steps from
-# quiet to -26 dBm at once. The rest get 100 ns.
+# and at the first of each later run, and there its recovery is slower than
+# the 10 ns it keeps once engaged (up to 37 ns at ss_cold), so those levels
+# get a lead of 200 ns, and the first of a later run 250 ns as it steps
+# from quiet to a strong tone at once. The rest get 100 ns.
 ENGAGING_DBM = -30.0
 ENGAGING_LEAD = 200e-9
-UPPER_HALF_LEAD = 250e-9
+LATER_FIRST_LEAD = 250e-9
 LEAD = 100e-9
 SETTLING_TIME_CONSTANTS = 5
 
@@ -66,7 +67,7 @@ SWEEP_DBM = np.arange(-45.0, -9.0, 1.0)
 STEP = 1e-12
 INTERMEDIATE = 10e6
 SEED = 1
-VVP_JOBS = 2
+VVP_JOBS = 4
 
 
 class SimulationError(Exception):
@@ -114,19 +115,25 @@ def simulate(name, folder, header, netlist, parameters=None, fields=None, templa
 
 
 def ladders():
-    """Level, step time and lead of every rf level of the two chain runs,
-    the small-signal level first."""
-    lower = [level for level in LADDER_DBM if level < UPPER_HALF_DBM]
-    upper = [level for level in LADDER_DBM if level >= UPPER_HALF_DBM]
-    lower_leads = [ENGAGING_LEAD if level <= ENGAGING_DBM else LEAD for level in lower]
-    upper_leads = [UPPER_HALF_LEAD] + [LEAD] * (len(upper) - 1)
+    """Level, step time and lead of every rf level of each chain run, the
+    small-signal level first."""
+    names = list(CHAIN_RUNS)
+    bounds = list(CHAIN_RUNS.values()) + [np.inf]
     runs = {}
-    for name, levels, leads, start in (("chain_lower", lower, lower_leads, LADDER_START),
-                                       ("chain_upper", upper, upper_leads, UPPER_HALF_START)):
+    for index, name in enumerate(names):
+        levels = [float(level) for level in LADDER_DBM if bounds[index] <= level < bounds[index + 1]]
+        if not levels:
+            raise ValueError(f"{name} holds no level of the ladder")
+        if index == 0:
+            leads = [ENGAGING_LEAD if level <= ENGAGING_DBM else LEAD for level in levels]
+            start = LADDER_START
+        else:
+            leads = [LATER_FIRST_LEAD] + [LEAD] * (len(levels) - 1)
+            start = LATER_START
         steps = start + np.concatenate([[0.0], np.cumsum(np.array(leads[:-1]) + WINDOW)])
-        runs[name] = ([float(level) for level in levels], [float(step) for step in steps], list(leads))
-    levels, steps, leads = runs["chain_lower"]
-    runs["chain_lower"] = ([SMALL_SIGNAL_DBM] + levels, [SMALL_SIGNAL_STEP] + steps, [SMALL_SIGNAL_LEAD] + leads)
+        runs[name] = (levels, [float(step) for step in steps], leads)
+    levels, steps, leads = runs[names[0]]
+    runs[names[0]] = ([SMALL_SIGNAL_DBM] + levels, [SMALL_SIGNAL_STEP] + steps, [SMALL_SIGNAL_LEAD] + leads)
     return runs
 
 
@@ -327,7 +334,7 @@ def main():
     # block runs and the chain for comparison
     # The followers run last, at the if levels and common modes that the chain
     # run delivered at its knee.
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=2 + len(CHAIN_RUNS)) as pool:
         chains = {name: pool.submit(simulate, name, folder, header, netlist, fields=chain_fields(name),
                                     template="chain") for name in ladders()}
         comparison = pool.submit(simulate, "conv", folder, header, netlist)

@@ -460,7 +460,7 @@ def test_chain_blocks_reject_a_level_that_did_not_take(tmp_path, short_ladder):
 
 def test_chain_blocks_reject_a_missing_file(tmp_path, short_ladder):
     runs = write_chain(tmp_path)
-    (runs["chain_upper"] / "chain.txt").unlink()
+    (runs["chain_middle"] / "chain.txt").unlink()
     with pytest.raises(ValueError):
         model_bench.chain_blocks(runs)
 
@@ -491,18 +491,24 @@ def test_chain_sources_add_up_to_each_level():
 
 def test_ladder_windows_follow_their_steps():
     runs = model_bench.ladders()
-    lower, upper = runs["chain_lower"], runs["chain_upper"]
-    assert lower[0][0] == model_bench.SMALL_SIGNAL_DBM
-    levels = lower[0] + upper[0]
+    assert list(runs) == ["chain_lower", "chain_middle", "chain_upper"]
+    assert runs["chain_lower"][0][0] == model_bench.SMALL_SIGNAL_DBM
+    levels = [level for run in runs.values() for level in run[0]]
     assert levels == [model_bench.SMALL_SIGNAL_DBM, *model_bench.LADDER_DBM]
-    assert upper[0][0] > lower[0][-1]
     for levels, steps, leads in runs.values():
         assert np.all(np.diff(levels) > 0)
         assert all(steps[i] + leads[i] + model_bench.WINDOW <= steps[i + 1] + 1e-15 for i in range(len(steps) - 1))
         assert model_bench.LO_ALONE_START + model_bench.LO_ALONE_PERIODS / 2.43e9 <= steps[0]
-    # the halves run side by side, so neither is much longer than the other
-    stops = [steps[-1] + leads[-1] for _, steps, leads in runs.values()]
-    assert max(stops) < 1.3 * min(stops)
+    # the strong levels are the slowest to simulate, so the later runs are shorter
+    stops = {name: steps[-1] + leads[-1] for name, (_, steps, leads) in runs.items()}
+    assert stops["chain_upper"] <= stops["chain_middle"] <= stops["chain_lower"]
+
+
+def test_ladder_refuses_an_empty_run(monkeypatch):
+    monkeypatch.setattr(model_bench, "CHAIN_RUNS", {"chain_lower": -np.inf, "chain_middle": -27.0,
+                                                    "chain_upper": -10.0})
+    with pytest.raises(ValueError):
+        model_bench.ladders()
 
 
 def settling_steps(*time_constants):
@@ -597,8 +603,10 @@ def test_engaging_levels_get_the_longer_lead():
     assert leads[0] == model_bench.SMALL_SIGNAL_LEAD
     for level, lead in zip(levels[1:], leads[1:]):
         assert lead == (model_bench.ENGAGING_LEAD if level <= model_bench.ENGAGING_DBM else model_bench.LEAD)
-    levels, steps, leads = runs["chain_upper"]
-    assert leads == [model_bench.UPPER_HALF_LEAD] + [model_bench.LEAD] * (len(levels) - 1)
+    for name in ("chain_middle", "chain_upper"):
+        levels, steps, leads = runs[name]
+        assert leads == [model_bench.LATER_FIRST_LEAD] + [model_bench.LEAD] * (len(levels) - 1)
+        assert steps[0] == model_bench.LATER_START
     for levels, steps, leads in runs.values():
         for earlier, later, lead in zip(steps, steps[1:], leads):
             assert later - earlier == pytest.approx(lead + model_bench.WINDOW)

@@ -345,8 +345,9 @@ them in parallel on one thread each:
 
 | run | deck | what it gives |
 |---|---|---|
-| chain_lower | 1.45 us transient, LO alone to 200 ns, -45 dBm from 200 ns with a 50 ns lead, then -36, -33 and -30 dBm with 200 ns leads and -28 dBm with 100 ns, each read over 100 ns after its lead | pin ratio, k_ft, the lower half of the ladder, the settling after each step |
-| chain_upper | 1.35 us transient, -26 dBm from 200 ns with a 250 ns lead, then -24, -22, -19 and -16 dBm with 100 ns leads | the upper half of the ladder and its settling; with chain_lower, the knee, the LNA, mixer and follower a1 and a3, and the IF level and mix common mode at the knee for the follower run |
+| chain_lower | 1.45 us transient, LO alone to 200 ns, -45 dBm from 200 ns with a 50 ns lead, then -36, -33 and -30 dBm with 200 ns leads and -28 dBm with 100 ns, each read over 100 ns after its lead | pin ratio, k_ft, the lower part of the ladder, the settling after each step |
+| chain_middle | 0.95 us transient, -26 dBm from 200 ns with a 250 ns lead, then -24 and -22 dBm with 100 ns leads | the middle of the ladder and its settling |
+| chain_upper | 0.75 us transient, -19 dBm from 200 ns with a 250 ns lead, then -16 dBm with 100 ns | the top of the ladder and its settling; with the other two, the knee, the LNA, mixer and follower a1 and a3, and the IF level and mix common mode at the knee for the follower run |
 | lna_noise | .noise at lna_out with the LO held, noiseless source | LNA noise density and NF |
 | ifbuf | ac sweep and two 10 MHz levels at the chain's mix common modes, bias block and followers alone | follower pole and output common mode, mixer output pole, and the followers' gain at the knee beside the chain's |
 | bias | 1 us supply ramp, en low from 5 to 6 us | bias threshold, delays and time constants |
@@ -356,11 +357,12 @@ them in parallel on one thread each:
 Then it compiles the model with the fitted parameters, runs it at -55 dBm
 and -28 dBm and from -45 to -10 dBm in 1 dB steps, and prints the model's
 gain, the transistors' gain, gain_error_db, large_signal_gain_error_db and
-ip1db_dbm. No parameter comes from either conv run. The two halves of the
-chain run go side by side, each on one thread, and the upper half starts
-from the quiet state. The common-mode hold engages from off at the first
-levels of each half, where its recovery takes up to 36 ns at ss_cold, so
-those levels get the longer leads. The bench measures the time constant of
+ip1db_dbm. No parameter comes from either conv run. The three chain runs go
+side by side, each on one thread, and the later two start from the quiet
+state. The strongest levels are the slowest to simulate, so the upper run
+holds only two. The common-mode hold engages from off at the first levels
+of each run, where its recovery takes up to 37 ns at ss_cold, so those
+levels get the longer leads. The bench measures the time constant of
 the mix and IF common modes after every step and prints the least lead in
 its own step's time constants, chain_lead_time_constants, which the row
 model_chain_settling holds at five or more. A chain that settles too slowly
