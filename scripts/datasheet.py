@@ -844,7 +844,10 @@ DESIGN = (
     "impedance. The LNA drives one Gm input of a double-balanced Gilbert cell whose other Gm input is "
     "AC-grounded, and two NMOS source followers take the IF off chip. A constant-gm reference with start-up "
     "sets every current. Its resistor is made of the same rppd unit as the mixer loads, so the Gilbert "
-    "cell's gm·RL holds to first order over process, supply and temperature.")
+    "cell's gm·RL holds to first order over process, supply and temperature. Under a strong tone the "
+    "tail-less Gm pair rectifies the RF, and a common-mode hold feeds the extra current into the mix nodes "
+    "from two PMOS bleeds. An RC filter before each follower takes the tone's RF and LO products off its "
+    "gate, so that the IF output keeps rising up to -15 dBm.")
 
 
 def state_sentence(inputs):

@@ -1,7 +1,7 @@
-<!-- made by make p1db-sweep (scripts/p1db_sweep.py) from runs at commit 680c7cb with a clean tree, on the extracted core with the schematic bias block and IF followers -->
+<!-- made by make p1db-sweep (scripts/p1db_sweep.py) from runs at commit 04996d0 with a clean tree, on the extracted core with the schematic bias block and IF followers -->
 # Input P1dB sweep
 
-The conversion-gain bench ran on the extracted core with the schematic bias block and IF followers at the corners tt, ss_hot, ss_cold and ff_cold, with `scripts/sim --extracted conv CORNER prf_dbm=LEVEL`. The RF tone's available power from the 50 ohm source was -45 and -40 dBm and then -35 to -15 dBm in 1 dB steps, 92 runs in all. The runs were made at commit 680c7cb with a clean tree. The gain of every run is in `p1db_sweep.csv` beside this page, and its IF amplitude in the table under IF amplitude.
+The conversion-gain bench ran on the extracted core with the schematic bias block and IF followers at the corners tt, ss_hot, ss_cold and ff_cold, with `scripts/sim --extracted conv CORNER prf_dbm=LEVEL`. The RF tone's available power from the 50 ohm source was -45 and -40 dBm and then -35 to -15 dBm in 1 dB steps, 92 runs in all. The runs were made at commit 04996d0 with a clean tree. The gain of every run is in `p1db_sweep.csv` beside this page, and its IF amplitude in the table under IF amplitude.
 
 The input P1dB is the available power at which the gain has fallen 1 dB below the small-signal gain, the gain at -45 dBm. It is interpolated linearly between the two neighbouring levels that straddle it. The model's P1dB is `figures.ip1db_dbm` of `build/signoff/frontend/spec/model/CORNER/model.json` from the last sign-off run, as found when this page was written.
 
@@ -11,10 +11,10 @@ The IF output rises up to -15 dBm when the differential IF tone amplitude of eac
 
 | corner | small-signal gain | transistor P1dB | model P1dB | transistors minus model | IF rising up to -15 dBm |
 |---|---|---|---|---|---|
-| tt | 19.83 dB | -24.47 dBm | -24.91 dBm | 0.44 dB | yes |
-| ss_hot | 20.17 dB | -26.32 dBm | -26.48 dBm | 0.16 dB | yes |
-| ss_cold | 17.26 dB | -24.48 dBm | -24.96 dBm | 0.48 dB | yes |
-| ff_cold | 19.03 dB | -24.03 dBm | -24.78 dBm | 0.75 dB | yes |
+| tt | 19.83 dB | -24.47 dBm | -24.33 dBm | -0.14 dB | yes |
+| ss_hot | 20.17 dB | -26.32 dBm | -25.94 dBm | -0.38 dB | yes |
+| ss_cold | 17.26 dB | -24.48 dBm | -24.38 dBm | -0.09 dB | yes |
+| ff_cold | 19.03 dB | -24.03 dBm | -23.99 dBm | -0.04 dB | yes |
 
 ![conversion gain and IF amplitude against available input power](p1db_sweep.png)
 
