@@ -31,7 +31,7 @@ SWEEP_COLUMNS = ["corner", "available_dbm", "gain_db", "status"]
 LEVEL_FIGURES = ["if_common_mode_v", "lo_leakage_dbm"]
 MODEL_FIGURES = ["gain_db", "transistor_gain_db", "gain_error_db", "ip1db_dbm"]
 MODEL_BLOCKS = {
-    "lna": ["gain_db", "nf_db"],
+    "lna": ["gain_db", "nf_db", "pin_ratio"],
     "mixer": ["gain_db", "pole_mhz", "feedthrough_db"],
     "ifbuf": ["gain_db", "pole_mhz"],
     "bias": ["supply_delay_ns", "supply_tau_ns", "enable_delay_ns", "enable_tau_ns"],

@@ -221,6 +221,7 @@ def test_model_record():
     model = datasheet.read_model(CASES / "model" / "tt" / "model.json", "tt")
     assert model["figures"]["ip1db_dbm"] == -24.6
     assert model["blocks"]["mixer"]["gain_db"] == 7.0
+    assert model["blocks"]["lna"]["pin_ratio"] == 1.71
     assert model["curve"].shape == (7, 2)
 
 
@@ -241,6 +242,7 @@ def test_model_at_other_corners_is_optional(tmp_path):
     lambda record: record["figures"].update(gain_db="20.1"),
     lambda record: record["blocks"].pop("ifbuf"),
     lambda record: record["blocks"]["lna"].pop("nf_db"),
+    lambda record: record["blocks"]["lna"].pop("pin_ratio"),
     lambda record: record.update(corner="ss_hot"),
     lambda record: record.update(curve=[[-45, 20.1]]),
     lambda record: record.update(curve=[[-40, 20.1], [-45, 20.1]]),
