@@ -931,7 +931,7 @@ def budget_lines(inputs):
         f"The blocks' gains add up to {last['total_gain_db']:.2f} dB, against {model['figures']['gain_db']:.2f} dB "
         f"for the model's conversion gain and {inputs.transistor_gain_db:.2f} dB for the transistors' "
         f"(the conv bench at {TYPICAL}). The held chain passes {drop_db:.1f} dB "
-        "less from the source than the LNA alone, because the 1 pF IF capacitors shunt the mix nodes at the RF. "
+        "less from the source than the LNA alone, because the 3 pF IF capacitors shunt the mix nodes at the RF. "
         f"The model figures are from {relative(path)}.", "",
     ]
     return lines
