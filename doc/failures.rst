@@ -295,6 +295,8 @@ Model fault refused instead of failing
    fails while a broken chain prints its gain. Run by hand at ss_cold on a
    copy with the fault's patch, the model's gain read 4.97 dB against the
    row's 14 dB, and the settling row read 1.0.
+   In the CI run of 04996d0 the fault took the model's gain to 4.94 dB at
+   ss_cold and the gain row caught it.
 
 Model low at -28 dBm where the chain expands
    Below its knee the chain expands by up to 0.6 dB at -28 dBm at tt,
@@ -306,6 +308,8 @@ Model low at -28 dBm where the chain expands
    which shares the miss between the small-signal gain, the expansion and
    the knee. The model bench at ss_cold, run by hand at commit 680c7cb,
    read 0.64 dB at -28 dBm, 0.16 dB at -55 dBm and a P1dB of -24.75 dBm.
+   In the CI run of 04996d0 it read 0.23 to 0.68 dB at -28 dBm over the
+   four corners, and the row is met.
 
 IF output falling above -18 dBm
    At tt and ff_cold the IF output stopped rising above -20 dBm and fell by

@@ -39,61 +39,66 @@ its gate, so that the IF output keeps rising up to -15 dBm
 ## Results
 
 Every figure below was made by one `bash .ci/run` on a clean clone of commit
-d666bc2, which runs `signoff run` on `signoff/core.toml` and
-`signoff/frontend.toml`. That run failed on one row of the project's own,
-the model's gain at -28 dBm at ff_cold, and on the model fault, whose copy
-made the model bench refuse its run instead of printing a failing gain. Both
-were then put in `signoff/pending` with their reasons; no circuit, bench or limit changed after
-it, and the matrix-size row's bound was raised from 740 to 800.
-`doc/datasheet.md` was not rebuilt from that run. It still comes from the
-CI run of 941a432, before the large-signal path, and holds every figure at every corner, the cascade budget, the four
-LNA current codes, the area and the plots. The core (LNA devices, Gilbert cell
-and bias mirrors) is simulated as the project's own extraction of
+04996d0, which runs `signoff run` on `signoff/core.toml` and
+`signoff/frontend.toml`. Both gave SIGNOFF PASS, and `signoff/pending` held
+only the `tool:` row of the kit's LU.b (see Sign-off). The run took 23 min
+of tests. `make pex` on the same clone after the run replaced the core
+configuration's report, so its S11 row was read again from
+`signoff run signoff/core.toml --only spec` there, with the same figure.
+`doc/datasheet.md` was rebuilt from that run at commit 07d706e, after
+`make codes` and `make p1db-sweep` on the same clone, and holds every figure at
+every corner, the cascade budget, the four LNA current codes, the area and
+the plots. The core (LNA devices, Gilbert cell, bias mirrors and the
+common-mode hold) is simulated as the project's own extraction of
 `build/layout/core.gds`, capacitance only, with the fingers of each device
 merged back into the kit's multi-finger device (see Layout). The bias block,
-the IF followers, the decoupling, the inductors and the pads with their ESD
-devices are schematic, with estimated wire loads. The corners are tt at 1.2 V
-and 27 C, ss at 1.08 V with wcs passives at 85 C and -20 C, and ff at 1.32 V
-and -20 C with bcs passives. Gain, NF, S11 and power are at ib = 10.
+the IF followers with their RC filters, the decoupling, the inductors and
+the pads with their ESD devices are schematic, with estimated wire loads.
+The corners are tt at 1.2 V and 27 C, ss at 1.08 V with wcs passives at
+85 C and -20 C, and ff at 1.32 V and -20 C with bcs passives. Gain, NF, S11
+and power are at ib = 10.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| conversion gain at tt | at least 14 dB | 19.87 dB | tt | extracted core, conv bench |
-| conversion gain | at least 14 dB | 17.34 dB | ss_cold | extracted core, conv bench |
+| conversion gain at tt | at least 14 dB | 19.82 dB | tt | extracted core, conv bench |
+| conversion gain | at least 14 dB | 17.27 dB | ss_cold | extracted core, conv bench |
 | LNA NF at 2.44 GHz | at most 4.0 dB | 2.00 dB | ss_hot | extracted core, noise bench |
 | S11, 2.40 to 2.48 GHz | at most -7 dB | -14.43 dB | ff_cold | extracted core, sparam bench |
 | S11 of the core configuration | at most -7 dB | -14.43 dB | ff_cold | extracted core, sparam bench of `signoff/core.toml` |
 | Rollett K, 0.1 to 10 GHz, all codes | above 1 | 3.33 | ss_hot | extracted core, sparam bench |
 | bias settling after the ramp | at most 2 us | 0.86 us | ss_cold | extracted core, settle bench |
 | supply current 2 us after the ramp | at least 1 mA | 3.14 mA | ss_cold | extracted core, settle bench |
-| IF offset sigma, 40 samples at 1.08 V | at most 15 mV | 6.05 mV | tt | extracted core, offset bench |
+| IF offset sigma, 40 samples at 1.08 V | at most 15 mV | 6.04 mV | tt | extracted core, offset bench |
 | supply power | at most 9 mW | 6.42 mW | tt | extracted core, conv bench |
-| model gain agreement | at most 1 dB | 0.16 dB | ss_hot | model against the extracted core, model bench |
-| input P1dB (stretch) | at least -28 dBm | -26.48 dBm | ss_hot | model, model bench |
+| model gain agreement | at most 1 dB | 0.57 dB | ff_cold | model against the extracted core, model bench |
+| input P1dB (stretch) | at least -28 dBm | -25.94 dBm | ss_hot | model, model bench |
 | LNA NF at tt (stretch) | at most 3.0 dB | 1.72 dB | tt | extracted core, noise bench |
 | bias settling after en rises | at most 2 us | 1.12 us | ss_cold | extracted core, settle bench |
 | supply current 2 us after en rises | at least 1 mA | 3.14 mA | ss_cold | extracted core, settle bench |
 | Edwards-Sinsky mu, 0.1 to 10 GHz, all codes | above 1 | 1.0003 | ss_hot | extracted core, sparam bench |
 | supply current of every offset sample | at least 1 mA | 4.44 mA | tt, sample 6 | extracted core, offset bench |
-| conversion gain of the model | at least 14 dB | 17.18 dB | ss_cold | model, model bench |
-| model gain at -28 dBm against the transistors | at most 1 dB | 1.09 dB, unmet | ff_cold | model against the extracted core, model bench |
-| matrix size of the model's chain run | at least 740 | 852 | every corner | extracted core, model bench |
+| conversion gain of the model | at least 14 dB | 17.47 dB | ss_cold | model, model bench |
+| model gain at -28 dBm against the transistors | at most 1 dB | 0.68 dB | ff_cold | model against the extracted core, model bench |
+| lead of each chain level in its own common-mode time constants | at least 5 | 5.11 | ss_hot | extracted core, model bench |
+| matrix size of the model's chain run | at least 800 | 856 | every corner | extracted core, model bench |
 | least ESD capacitance of a signal pin | at least 20 fF | 49.5 fF | ff_cold | pins bench |
 | ESD junction current at rf_in, -15 dBm | at most 1 nA | 0.097 nA | ss_hot | extracted core, pins bench |
 | LO leakage out of rf_in | at most -60 dBm | -130.37 dBm | ff_cold | extracted core, conv bench |
 | IF common mode with the LO running (stretch) | at least 0.3 V | 0.319 V | ss_hot | extracted core, conv bench |
-| overshoot of the common-mode hold | at most 20 % | 1.99 % | ss_hot | extracted core, cmloop bench |
-| time constant of the common-mode hold | at most 10 ns | 7.03 ns | ss_cold | extracted core, cmloop bench |
+| overshoot of the common-mode hold | at most 20 % | 5.61 % | ss_hot | extracted core, cmloop bench |
+| time constant of the common-mode hold | at most 10 ns | 8.08 ns | ss_cold | extracted core, cmloop bench |
 | common-mode fall with 1.2 mA pulled from each mix node | at most 200 mV | 114.7 mV | ff_cold | extracted core, cmloop bench |
 | bleeds' source-gate voltage with en low | at most 0.35 V | 0.326 V | ss_cold | extracted core, cmloop bench |
 
-The last fifteen rows are the project's own. The model's gain row holds the
+The last sixteen rows are the project's own. The model's gain row holds the
 model's own gain to the specification's 14 dB at ss_cold alone, the corner
 of least margin, so that the fault aimed at it reruns one model bench and not
 four. The matrix-size row fails a chain run on the schematic core, which has
-758 equations against 852 with the merged extracted core, and its bound is now 800 (740 in the run above). The
-row at -28 dBm holds the model's gain to a transistor conv run at the
-stretch row's limit, for the comparison only. The ESD
+762 equations against 856 with the merged extracted core. The row at
+-28 dBm holds the model's gain to a transistor conv run at the stretch row's
+limit, for the comparison only. The lead row holds every level of the
+model's chain run to at least five of its own step's common-mode time
+constants before its window, so that no window reads a transient. The ESD
 capacitance row fails a signal pin left without its diodes. The rf_in row
 reads the diodes' junction current alone, without the current of their
 junction capacitance. The IF common-mode row is a stretch row because the
@@ -107,26 +112,27 @@ mu stays just above 1 because port 2 of the sparam bench sees Ld almost as a
 short at low frequency through its 5 kohm reference, so |S22| is close to 1.
 K is the meaningful margin there. The specification sets K on the schematic.
 It is judged here on the extracted core, the harder case, and `make corners`
-prints the schematic figure. The sign-off's note on the stretch NF row calls
-it met on the schematic, although the same run lists only the bias block and
-the IF followers as simulated without a layout.
+prints the schematic figure. The sign-off's note on every row of
+`signoff/frontend.toml` calls it met on the schematic, although the same run
+lists only the bias block and the IF followers as simulated without a
+layout.
 
 The retune for the kit's rf devices and the ESD, and the large-signal path
 after it, aimed at a worst gain of at least 16.5 dB, a worst LNA NF of at
 most 3.0 dB, a worst S11 of at most -12 dB and a supply power of at most
-7.5 mW at tt, and the run above holds all four (17.34 dB, 2.00 dB,
+7.5 mW at tt, and the run above holds all four (17.27 dB, 2.00 dB,
 -14.43 dB and 6.42 mW). In the retune the match moved most. With the fingers merged, the 150 fF stand-in at
 rf_in replaced by the pad and the kit's diodes, and the first cut's 9.1 nH Lg
 and 2.15 nH Ls, the worst in-band S11 at tt read -8.07 dB. Lg is now 11 nH on
 the board and Ls 1.55 nH, chosen from a sweep of both at the four corners
 (`doc/failures.rst`, Match lost with the kit's rf devices and the ESD). The
-offset sigma is 6.05 mV. It was 3.97 mV with Magic's per-finger netlist,
+offset sigma is 6.04 mV. It was 3.97 mV with Magic's per-finger netlist,
 because the kit's per-instance mismatch now draws once for each multi-finger
 device instead of once for each finger. The hold is off at small signals, so
 its bleeds add no offset there.
 
 The noise bench also prints the receiver's noise figure as a Friis estimate,
-1.96 dB at tt and 2.28 dB at ss_hot on the extracted core. It is a
+2.00 dB at tt and 2.33 dB at ss_hot on the extracted core. It is a
 double-sideband estimate, because image noise is not counted. ngspice has no
 periodic noise analysis, so the bench holds the quad in one state by tying
 its gates 0.3 V either side of lo_cm, and the mixer's share of the held
@@ -136,8 +142,9 @@ the followers and the 420 ohm resistors of their RC filters are not in it.
 By hand, 4kTR of 420 ohm gives 3.7 nV/rtHz across the two gates, which
 the 19 dB from the pin to the mix nodes at ss_cold refers to about
 0.4 nV/rtHz at the pin, against the LNA's added 1.0 nV/rtHz. That estimate
-was not run. The held chain passes 11.5 dB less
-than the LNA alone at tt (14.0 dB at ss_cold), because the 3 pF IF
+was not run, and the datasheet's cascade budget carries it as the
+followers' share. The held chain passes 11.2 dB less
+than the LNA alone at tt (13.8 dB at ss_cold), because the 3 pF IF
 capacitors shunt the mix nodes at the RF, and the measurement refuses a hold
 that passes more than 20 dB less.
 
@@ -149,30 +156,34 @@ repeated after the change. The schematic's devices carry the kit's pre-layout es
 fringe and overlap capacitance (`pre_layout=1`), which the extracted devices
 leave out in favour of the extracted wires.
 
-The model's gain at -55 dBm lies within 0.03 to 0.16 dB of the transistors'
+The model's gain at -55 dBm lies within 0.09 to 0.57 dB of the transistors'
 at each corner. The stretch P1dB row is taken from the model, as the
-specification asks, and it is met at every corner, -26.48 dBm at ss_hot the
+specification asks, and it is met at every corner, -25.94 dBm at ss_hot the
 least. The transistors' own sweep (`make p1db-sweep`, `doc/p1db_sweep.md`)
-puts the input P1dB at -24.93 dBm at tt, -26.61 dBm at ss_hot, -24.99 dBm at
-ss_cold and -24.74 dBm at ff_cold. Before the large-signal path it was
--30.92 dBm at tt and -33.14 dBm at ss_hot (`doc/large_signal.rst`).
+puts the input P1dB at -24.47 dBm at tt, -26.32 dBm at ss_hot,
+-24.48 dBm at ss_cold and -24.03 dBm at ff_cold, and the IF
+output rises with the input up to -15 dBm at every corner. Before the
+large-signal path it was -30.92 dBm at tt and -33.14 dBm at ss_hot
+(`doc/large_signal.rst`).
 
 The planted fault that removes the start-up device fails the start-up row at
 ss_cold (0.13 mA), where the loop stays in its zero-current state. The
 planted model fault, a decimal point slipped in the width of the bias output
-that feeds the mixer (`tests/faults/mixer_mirror_width.patch`), took the
-model's gain at ss_cold to 4.36 dB before the large-signal path. In the CI
-run of d666bc2 the starved mixer settled so slowly after the -45 dBm step
-that the model bench refused its chain run, so the row gave no value and the
-fault was not counted as caught. It stands in `signoff/pending`.
+that feeds the mixer (`tests/faults/mixer_mirror_width.patch`), takes the
+model's gain at ss_cold to 4.94 dB, and the model's gain row catches it. In
+the CI run of d666bc2 the starved mixer settled so slowly that the model
+bench refused its chain run and the fault went uncaught. The bench now
+prints the gain and holds the settling in its own row instead.
 The planted layout fault, a via stack left out of the ls path, fails lvs.
 Every bench but the offset and pins runs was also run once at the crossing
 corners that the ranges allow, on the merged extracted core at commit
-6c2534b (`doc/crossings.rst`). No row of the specification was missed there.
-The IF common mode, a stretch row of the project's own, falls to 0.279 V at
-ss_hot_bcs, where the constant-gm reference gives the mixer loads their
-largest drop, and there the chain loses 1.72 dB at -28 dBm. With 1 nH of bond wire on each supply pin the conversion gain
-at tt was 22.25 dB, S11 -18.39 dB and K 2.55 before the large-signal path
+6c2534b, and the conv, settle and cmloop benches again at commit 680c7cb
+after the RC filters (`doc/crossings.rst`). No row of the specification was
+missed there. The IF common mode, a stretch row of the project's own, falls
+to 0.279 V at ss_hot_bcs, where the constant-gm reference gives the mixer
+loads their largest drop, and there the chain loses 1.58 dB at -28 dBm.
+With 1 nH of bond wire on each supply pin the conversion gain at tt was
+22.25 dB, S11 -18.39 dB and K 2.55 before the large-signal path
 (`doc/bond_wires.rst`). That run was not repeated.
 
 ## Layout
@@ -373,22 +384,26 @@ row of the project's own holds it at 800 or more. Every block run must also show
 copy of core in `frontend.sp`. Each run folder holds `model.json` with the figures, the
 block figures, the parameters and the model's gain curve.
 
-The CI run of d666bc2 gave, with the transistors' P1dB from the sweep of
-`make p1db-sweep` at every corner (`doc/p1db_sweep.md`):
+The CI run of 04996d0 gave, with the transistors' P1dB from the sweep of
+`make p1db-sweep` on the same clone at every corner (`doc/p1db_sweep.md`):
 
 | corner | model gain | transistor gain | gain_error_db | model at -28 dBm | transistors at -28 dBm | model P1dB | transistor P1dB |
 |---|---|---|---|---|---|---|---|
-| tt | 19.82 dB | 19.87 dB | 0.05 | 19.34 dB | 20.22 dB | -24.91 dBm | -24.93 dBm |
-| ss_hot | 20.09 dB | 20.25 dB | 0.16 | 19.39 dB | 19.70 dB | -26.48 dBm | -26.61 dBm |
-| ss_cold | 17.18 dB | 17.34 dB | 0.16 | 16.76 dB | 17.75 dB | -24.96 dBm | -24.99 dBm |
-| ff_cold | 19.09 dB | 19.06 dB | 0.03 | 18.61 dB | 19.70 dB | -24.78 dBm | -24.74 dBm |
+| tt | 20.16 dB | 19.82 dB | 0.34 | 19.78 dB | 20.34 dB | -24.33 dBm | -24.47 dBm |
+| ss_hot | 20.09 dB | 20.18 dB | 0.09 | 19.49 dB | 19.72 dB | -25.94 dBm | -26.32 dBm |
+| ss_cold | 17.47 dB | 17.27 dB | 0.20 | 17.15 dB | 17.83 dB | -24.38 dBm | -24.48 dBm |
+| ff_cold | 19.60 dB | 19.03 dB | 0.57 | 19.23 dB | 19.91 dB | -23.99 dBm | -24.03 dBm |
 
-The model's P1dB lies within 0.13 dB of the sweep at every corner, so the
-stretch row is now met from the model. At -28 dBm, below the knee, the
-transistors expand by up to 0.6 dB at tt, ss_cold and ff_cold, which a
-compressive cubic held at its peak cannot follow, and the model reads 0.88
-to 1.09 dB low there. The row that holds that distance to 1 dB is missed at
-ff_cold and stands in `signoff/pending`.
+The model's P1dB lies within 0.38 dB of the sweep at every corner, so
+the stretch row is judged on a model that follows the transistors. At
+-28 dBm, below the knee, the transistors expand by up to 0.6 dB, which a
+compressive cubic held at its peak cannot follow. The nearest cubic shares
+that miss between the small-signal gain, the expansion and the knee, and
+the model reads 0.23 to 0.68 dB low at -28 dBm, inside the row's 1 dB. The
+price is a small-signal gain up to 0.57 dB above the transistors' at
+ff_cold, inside the agreement row's 1 dB. Above the knee the model
+compresses more softly than the transistors, and from -22 to -15 dBm it
+reads up to 2.35 dB above the sweep at ff_cold and 1.64 dB at tt.
 
 `tests/model/run.sh` (`make model-test`) checks the model in Icarus: a tone
 of known amplitude through known parameters gives the known IF amplitude,
@@ -426,12 +441,14 @@ KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
 `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest, and klayout with
 psutil for the layout scripts, pinned in `requirements.txt`), and Icarus
 Verilog for the model. A whole CI run, `bash .ci/run` on a clean clone with
-8 cores and an empty HOME, took 32 min of tests for commit d666bc2, over
-the aim of 25 minutes. The CI log lists the run time of every bench at every
-corner. The model bench is the longest, 946 to 1048 s a corner, because its
-chain run now steps through ten levels in 2.45 us, against 91 to 102 s for
-the extracted conv bench, and the model fault reruns it once at ss_cold
-(668 s).
+8 cores and an empty HOME, took 23 min of tests for commit 04996d0, and
+23.5 min from the start of `.ci/run` with the packages installed, under the
+aim of 25 minutes. The CI log lists the run time of every bench at every
+corner. The model bench is the longest, 784 to 805 s a corner, although its
+ten chain levels run as three simulations side by side, against 106 to
+116 s for the extracted conv bench and 286 to 293 s for the cmloop bench.
+The two circuit faults took 387 s together, most of it the model fault's
+rerun of the model bench at ss_cold.
 
 ## Sign-off
 
@@ -444,29 +461,26 @@ with drc, lvs and pex, holds S11 on it, and plants the layout fault.
 merged extracted core. Rows not met yet and parts of the specification not
 built yet stand in `signoff/pending` with their reasons, and `.ci/run` prints
 that list. A failed check whose item stands there gives SIGNOFF OPEN, never
-PASS. Three rows stand there now: the `tool:` row for the kit's LU.b, which
-says what the kit's rule misses and names the script that stands in for it,
-the model's gain at -28 dBm against the transistors (1.09 dB at ff_cold
-against 1 dB), and the model fault, which the model bench does not yet turn
-into a failing figure. With them the sign-off of `signoff/frontend.toml` is
-SIGNOFF OPEN, not PASS, and `signoff/core.toml` gave SIGNOFF PASS in the
-run above.
+PASS. One row stands there now, the `tool:` row for the kit's LU.b, which
+says what the kit's rule misses and names the script that stands in for it.
+In the run above both `signoff/core.toml` and `signoff/frontend.toml` gave
+SIGNOFF PASS.
 
 ## What is not done yet
 
 The bias block, the IF followers, the decoupling and the pads are not drawn,
 so their figures are schematic with estimated wire loads, and the datasheet
 estimates the area of the first two from their devices. The common-mode hold
-is drawn in the core. The input P1dB meets the stretch row's -28 dBm at every
-corner of the sign-off on the transistors' sweep, and the aim of -25 dBm at
-all but ss_hot (-26.61 dBm). At the ss_hot_bcs crossing the chain loses
-1.72 dB at -28 dBm, and the headroom rule of 50 mV above saturation is not
-met by the quad and the Gm pair at -28 dBm at ss_hot
-(`doc/large_signal.rst`). At tt and ff_cold the IF output stays flat within
-0.03 dB above -20 dBm instead of rising. The IF common mode with the LO
-running meets its stretch row at the four corners of the sign-off and misses
-it at the ss_hot_bcs crossing (0.279 V). The bond-wire comparison of
-`doc/bond_wires.rst` was not repeated after the large-signal change.
+is drawn in the core. The input P1dB meets the stretch row's -28 dBm at
+every corner of the sign-off on the transistors' sweep, and the aim of
+-25 dBm at all but ss_hot (-26.32 dBm). At the ss_hot_bcs crossing
+the chain loses 1.58 dB at -28 dBm, so its P1dB lies below -28 dBm there,
+and the headroom rule of 50 mV above saturation is not met by the quad and
+the Gm pair at -28 dBm at ss_hot (`doc/large_signal.rst`). The IF common
+mode with the LO running meets its stretch row at the four corners of the
+sign-off and misses it at the ss_hot_bcs crossing (0.279 V). The bond-wire
+comparison of `doc/bond_wires.rst` and the schematic comparison at tt were
+not repeated after the large-signal change.
 
 Design failures met so far, each with its cause and fix, are in
 `doc/failures.rst`, and the design review of the plan is in
