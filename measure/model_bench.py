@@ -159,8 +159,8 @@ def numbers(path, count):
 
 
 def chain_blocks(runs):
-    """LNA and mixer parameters, fitted at the chain's own knee, from the
-    two chain runs, given by name."""
+    """LNA, mixer and follower parameters, fitted at the chain's own knee,
+    and the settling of every step, from the chain runs, given by name."""
     columns = {name: [] for name in ("source", "pin", "lna", "mix", "output", "mix_common_mode", "if_common_mode")}
     settling = {"mix": [], "if": []}
     all_levels, all_leads = [], []
