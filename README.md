@@ -42,7 +42,9 @@ Every figure below was made by one `bash .ci/run` on a clean clone of commit
 04996d0, which runs `signoff run` on `signoff/core.toml` and
 `signoff/frontend.toml`. Both gave SIGNOFF PASS, and `signoff/pending` held
 only the `tool:` row of the kit's LU.b (see Sign-off). The run took 23 min
-of tests. `make pex` on the same clone after the run replaced the core
+of tests. A second run on a clean clone of b7c40b3, after changes to the
+docs, the datasheet script and a docstring of the model bench, gave the same
+table and both SIGNOFF PASS in 24 min of tests. `make pex` on the same clone after the run replaced the core
 configuration's report, so its S11 row was read again from
 `signoff run signoff/core.toml --only spec` there, with the same figure.
 `doc/datasheet.md` was rebuilt from that run at commit 07d706e, after
@@ -443,7 +445,8 @@ psutil for the layout scripts, pinned in `requirements.txt`), and Icarus
 Verilog for the model. A whole CI run, `bash .ci/run` on a clean clone with
 8 cores and an empty HOME, took 23 min of tests for commit 04996d0, and
 23.5 min from the start of `.ci/run` with the packages installed, under the
-aim of 25 minutes. The CI log lists the run time of every bench at every
+aim of 25 minutes. The run of b7c40b3 took 24 min of tests and 24.5 min in
+all. The CI log lists the run time of every bench at every
 corner. The model bench is the longest, 784 to 805 s a corner, although its
 ten chain levels run as three simulations side by side, against 106 to
 116 s for the extracted conv bench and 286 to 293 s for the cmloop bench.
