@@ -54,41 +54,60 @@ model-test:
 model: venv extraction
 	signoff sim signoff/frontend.toml model --corner tt --out build/signoff/model.tt
 
-# drawn core
-layout: venv
-	python3 layout/core.py
+# drawn blocks
+BLOCKS = core bias ifbuf decoupling
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# The sign-off simulates the project's own extraction, Magic's netlist with
-# the parallel fingers of each device merged, so that the rf transistors keep
-# the kit's per-device gate resistance. A layout that does not match its
-# schematic leaves no merged netlist, and the target goes on so that the lvs
-# check, which fails on it, is what reports the mismatch.
+layout: venv
+	@for block in $(BLOCKS); do python3 layout/$$block.py || exit 1; done
+
+# The sign-off simulates the project's own extraction of each block, Magic's
+# netlist with the parallel fingers of each device merged, so that the rf
+# transistors keep the kit's per-device gate resistance. A layout that does
+# not match its schematic leaves no merged netlist, and the target goes on so
+# that the lvs check, which fails on it, is what reports the mismatch. The
+# decoupling is taken through frontend.toml, whose cell keeps Magic's
+# capacitance alone; its own configuration judges it on rc.
 extraction: venv layout
-	@rm -f build/merged/core.spice
-	@if signoff extract -D own_core= signoff/core.toml core --to build/magic; then \
-	  python3 layout/merge_fingers.py build/magic/core.spice build/merged/core.spice; \
-	else echo "extraction: no merged netlist, because the layout does not match its schematic"; fi
+	@mkdir -p build/lef
+	@for block in $(BLOCKS); do \
+	  config=signoff/$$block.toml; [ $$block = decoupling ] && config=signoff/frontend.toml; \
+	  rm -f build/merged/$$block.spice build/lef/$$block.lef; \
+	  if signoff extract -D own_$$block= $$config $$block --to build/magic; then \
+	    python3 layout/merge_fingers.py build/magic/$$block.spice build/merged/$$block.spice || exit 1; \
+	  else echo "extraction: no merged netlist of $$block, because its layout does not match its schematic"; fi; \
+	  ( cd build/lef && LEF_GDS=$(CURDIR)/build/layout/$$block.gds LEF_CELL=$$block \
+	    LEF_SCHEMATIC=$(CURDIR)/circuits/$$block.sp magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/lef.tcl > $$block.log 2>&1 ); \
+	  [ -s build/lef/$$block.lef ] || { echo "extraction: Magic wrote no LEF of $$block, see build/lef/$$block.log"; exit 1; }; \
+	done
 
 latchup: layout
-	python3 layout/latchup.py build/layout/core.gds core
+	@for block in $(BLOCKS); do python3 layout/latchup.py build/layout/$$block.gds $$block || exit 1; done
 
 drc: layout latchup
-	signoff run signoff/core.toml --only drc
+	@for block in $(BLOCKS); do signoff run signoff/$$block.toml --only drc || exit 1; done
 
 lvs: extraction
-	signoff run signoff/core.toml --only lvs
+	@for block in $(BLOCKS); do signoff run signoff/$$block.toml --only lvs || exit 1; done
 
 pex: extraction
 	signoff run signoff/core.toml --only pex
 	signoff extract signoff/core.toml core
 
 picture: layout
-	python3 layout/picture.py build/layout/core.gds doc/layout.png
+	python3 layout/picture.py doc/layout.png $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 
+# Every configuration runs at once, each into its own log, so that the small
+# ones overlap the front end's long model bench.
 signoff: venv extraction
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; done
+	@rm -f build/signoff.*.status build/signoff.*.log; \
+	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/signoff.$$name.log 2>&1; echo $$? > build/signoff.$$name.status; } & \
+	done; wait; \
+	status=0; for config in $$configs; do name=$$(basename $$config .toml); cat build/signoff.$$name.log; \
+	  [ "$$(cat build/signoff.$$name.status)" = 0 ] || status=1; done; exit $$status
 
 test: measure-tests model-test latchup signoff
 
@@ -96,12 +115,6 @@ clean:
 	rm -rf build
 
 # inputs of the datasheet and the sweeps, made when missing
-build/extracted/core.spice:
-	$(MAKE) pex
-
-build/layout/core.gds:
-	$(MAKE) layout
-
 build/signoff/frontend/spec/table.md:
 	$(MAKE) extraction
 	signoff run signoff/frontend.toml
@@ -110,7 +123,7 @@ build/codes/noise_wide.txt:
 	$(MAKE) codes
 
 # lna current codes at tt on the extracted core, and one wide noise run
-codes: venv build/extracted/core.spice
+codes: venv extraction
 	@rm -rf build/codes && mkdir -p build/codes
 	@{ for code in 00 01 10 11; do for bench in conv noise; do \
 	     echo "$${bench}_$$code $$bench ib1_bit=$${code%?} ib0_bit=$${code#?}"; done; done; \
@@ -122,11 +135,11 @@ codes: venv build/extracted/core.spice
 	  { echo "# copied by make codes from $$source"; cat "$$source"; } > build/codes/noise_wide$$part.txt || exit 1; done
 	@grep -H -E '^(gain_db|power_mw|lna_nf_db|cascade_nf_friis_db) = ' build/codes/*.log
 
-# The area comes from an lvs check of its own, because a later pex-only run
-# rewrites build/signoff/core/report.json without it.
-datasheet: venv build/layout/core.gds build/signoff/frontend/spec/table.md build/codes/noise_wide.txt
-	signoff run signoff/core.toml --only lvs --out build/signoff/core.lvs
-	python3 scripts/datasheet.py build/signoff/frontend --core-report build/signoff/core.lvs/report.json
+# Each block's area comes from an lvs check of its own, because a later
+# pex-only run rewrites build/signoff/core/report.json without it.
+datasheet: venv layout build/signoff/frontend/spec/table.md build/codes/noise_wide.txt
+	@for block in $(BLOCKS); do signoff run signoff/$$block.toml --only lvs --out build/signoff/$$block.lvs || exit 1; done
+	python3 scripts/datasheet.py build/signoff/frontend
 
 op-table:
 	python3 scripts/op_table.py > doc/operating_point.md
@@ -136,7 +149,7 @@ op-table:
 # always runs the whole sweep. JOBS reaches the script only when set on the
 # command line or in the environment, so the sweep's own default of 6 holds
 # otherwise. A failed run is written into the report and then fails the target.
-p1db-sweep: venv build/extracted/core.spice
+p1db-sweep: venv extraction
 	@python3 scripts/p1db_sweep.py run; status=$$?; \
 	  if [ $$status -gt 1 ]; then exit $$status; fi; \
 	  python3 scripts/p1db_sweep.py report && exit $$status

@@ -90,12 +90,4 @@ xpass1_nmos mirror ib1 lna_gate1 vss sg13_lv_nmos w=0.5u l=0.13u $ carries no dc
 xpass1_pmos mirror ib1_bar lna_gate1 vdd_bias sg13_lv_pmos w=0.5u l=0.13u $ carries no dc current
 xpark1 lna_gate1 ib1 vdd_bias vdd_bias sg13_lv_pmos w=0.5u l=0.13u $ parks the idle leg at vdd_bias
 
-* wire loads
-* Estimates at 0.1 fF/um until the block is drawn, with the length each one
-* assumes.
-xwire_mirror mirror vss cparasitic c=30f $ 300 um of gate line along the 140 pmos units
-xwire_reference reference vss cparasitic c=5f $ 50 um between the reference, cascode and start-up
-xwire_degeneration degeneration vss cparasitic c=10f $ 100 um to the resistor string
-xwire_lna_gate0 lna_gate0 vss cparasitic c=8f $ 80 um of gate line along the ib0 leg
-xwire_lna_gate1 lna_gate1 vss cparasitic c=15f $ 150 um of gate line along the ib1 leg
 .ends bias

@@ -282,7 +282,7 @@ to the rest of the chip, and are taken up in the last table.
 
 The large-signal path was built against the findings of that review and of
 the review of the RF port. The table below names what covers each of them.
-L5 belongs to the drawn decoupling, which is not drawn yet, and stays open.
+L5 belongs to the drawn decoupling and is in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -398,3 +398,64 @@ L5 belongs to the drawn decoupling, which is not drawn yet, and stays open.
      - The bleeds carry 1.2 mA a node with 0.25 V across them, and the hold
        is stepped between 0.4 and 1.2 mA a node at every corner.
      - the cmloop rows at every corner, and the sweep to -15 dBm
+
+The bias block, the IF followers and the decoupling were then drawn, each
+with its own configuration. The table below names what covers the findings
+that bear on them, and the findings of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - L1, D1
+     - Once the bias block is drawn, a fault patched into ``bias.sp`` alone
+       reaches no simulation, and one patched into its layout script too
+       keeps a stale merged netlist unless its build extracts again.
+     - serious
+     - Both circuit faults are planted in ``circuits/bias.sp`` and
+       ``layout/bias.py`` together, clean in lvs, with ``make extraction``
+       as their build. That target now draws, extracts and merges every
+       block and writes each block's LEF.
+     - the two faults of ``signoff/frontend.toml``, run by hand and in CI
+   * - L5
+     - A decoupling row of 270 fingers fed from one end on Metal1 passes a
+       capacitance check and looks like 6 - j6 ohm at 2.44 GHz.
+     - serious
+     - Each 34 pF device is drawn as three arrays of three row pairs under
+       a grid of 3.4 um strips on Metal4, Metal5 and TopMetal1, fed from
+       80 um TopMetal1 port bars. ``signoff/decoupling.toml`` takes
+       ``parasitics = "rc"`` and holds the impedance from the supply port
+       at 2.44 GHz to at most 2 ohm.
+     - the decoupling_impedance row at every corner, and the bond-wire run
+       of ``doc/bond_wires.rst``
+   * - D5
+     - The drawn blocks' estimated wire loads would count their wiring
+       twice.
+     - minor
+     - ``bias.sp`` and ``ifbuf.sp`` lose their estimates. The routes
+       between the blocks keep theirs in ``frontend.sp``.
+     - the netlists of every bench
+   * - N1
+     - The bias block's own row runs at tt alone, where the supply ramp
+       starts the loop even with the start-up device left out, so the
+       output-current row reads the same with and without it.
+     - minor
+     - The start-up fault is aimed at the chip's bias_startup row, whose
+       settle bench runs at every corner. At ss_cold the loop without its
+       start-up device stays in its zero-current state.
+     - the start-up fault of ``signoff/frontend.toml``
+   * - N2
+     - The matrix-size row tells an all-extracted chain run from one with a
+       single schematic block by two equations at the least, 918 against
+       916 with the schematic decoupling.
+     - minor
+     - The bound is 917. Any change of a drawn block that adds or removes
+       a net moves the count, and the row then fails until it is set again
+       from both runs.
+     - the model_extracted_core row at every corner
+

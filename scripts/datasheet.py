@@ -47,16 +47,10 @@ FIGURE_DPI = 100
 OUTPUTS = ["datasheet.md", "s11.png", "gain_compression.png", "noise_figure.png"]
 SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
-# kit rule values for device outlines, um
-CONTACT = 0.16
-CONTACT_TO_GATE = 0.11
-ACTIVE_OVER_CONTACT = 0.07
-GATE_END_CAP = 0.18
-NARROWEST_FINGER = 2 * ACTIVE_OVER_CONTACT + CONTACT
-NWELL_OVER_ACTIVE = 0.31
-RESISTOR_HEADS = 1.22
-RESISTOR_SIDES = 0.4
-MIM_BOTTOM_PLATE = 0.6
+# An 80 um pad on TopMetal2, the size that frontend.sp estimates its
+# capacitance for. Its ESD devices and clamp are not counted.
+PAD_SIDE_UM = 80.0
+PAD_SUBCIRCUITS = {"signal_pad", "supply_pad"}
 
 # spiral inductors on TopMetal2
 SPIRAL_WIDTH_UM = 10.0
@@ -65,14 +59,9 @@ SPIRAL_INNER_RATIO = 2 / 3
 OCTAGON = (1.07, 2.29, 0.0, 0.19)
 VACUUM_PERMEABILITY = 4e-7 * math.pi
 
-MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
-PMOS_MODELS = {"sg13_lv_pmos"}
-RESISTOR_MODELS = {"rppd", "rhigh"}
-MIM_MODELS = {"cap_cmim"}
 WIRE_MODELS = {"cparasitic"}
-PAD_MODELS = {"diodevdd_2kv", "diodevss_2kv", "nmoscl_2"}
 INDUCTOR_SUBCIRCUIT = "ind"
-ESTIMATED_BLOCKS = ["bias", "ifbuf"]
+DRAWN_BLOCKS = ["core", "bias", "ifbuf", "decoupling"]
 
 
 class DatasheetError(ValueError):
@@ -420,44 +409,24 @@ def read_netlist(path, subcircuits=None, parameters=None):
     return subcircuits, parameters
 
 
-def device_outline_um2(master, settings, parameters, where):
-    """Area of the kit cell's outline for one device, from its W, L and fingers."""
-    width = 1e6 * spice_value(settings.get("w", ""), parameters, where)
-    length = 1e6 * spice_value(settings.get("l", ""), parameters, where)
-    if master in MOS_MODELS:
-        fingers = round(spice_value(settings.get("ng", "1"), parameters, where))
-        finger = max(width / fingers, NARROWEST_FINGER)
-        across = finger + 2 * GATE_END_CAP
-        along = (fingers * length + (fingers - 1) * (CONTACT + 2 * CONTACT_TO_GATE)
-                 + 2 * (ACTIVE_OVER_CONTACT + CONTACT + CONTACT_TO_GATE))
-        if master in PMOS_MODELS:
-            across, along = finger + 2 * max(GATE_END_CAP, NWELL_OVER_ACTIVE), along + 2 * NWELL_OVER_ACTIVE
-        return across * along
-    if master in RESISTOR_MODELS:
-        return (width + RESISTOR_SIDES) * (length + RESISTOR_HEADS)
-    if master in MIM_MODELS:
-        return (width + 2 * MIM_BOTTOM_PLATE) * (length + 2 * MIM_BOTTOM_PLATE)
-    raise DatasheetError(f"{where}: no outline for {master}")
-
-
-def collect(subcircuits, parameters, master, path, groups, found, group=None):
-    """Device outlines and inductors under a subcircuit, gathered by the block they belong to."""
+def collect(subcircuits, parameters, master, path, blocks, found):
+    """Instances of each drawn block, pads and inductors under a subcircuit."""
     for instance in subcircuits[master]:
         where = f"{path}.{instance.name}"
         inner = instance.master
-        block = inner if inner in groups else group
-        if inner in WIRE_MODELS or inner in PAD_MODELS:
+        if inner in WIRE_MODELS:
             continue
-        if inner == INDUCTOR_SUBCIRCUIT:
+        if inner in blocks:
+            found.setdefault("blocks", {}).setdefault(inner, []).append(where)
+        elif inner in PAD_SUBCIRCUITS:
+            found.setdefault("pads", []).append(where)
+        elif inner == INDUCTOR_SUBCIRCUIT:
             henries = spice_value(instance.parameters.get("l", ""), parameters, where)
             found.setdefault("inductors", []).append((where, henries))
         elif inner in subcircuits:
-            collect(subcircuits, parameters, inner, where, groups, found, block)
-        elif block is None:
-            raise DatasheetError(f"{where}: a {inner} in no block that the area counts")
+            collect(subcircuits, parameters, inner, where, blocks, found)
         else:
-            area = device_outline_um2(inner, instance.parameters, parameters, where)
-            found.setdefault(block, []).append((where, area))
+            raise DatasheetError(f"{where}: a {inner} in no block that the area counts")
     return found
 
 
@@ -492,24 +461,24 @@ def spiral_outline(henries, width_um=SPIRAL_WIDTH_UM, space_um=SPIRAL_SPACE_UM):
     raise DatasheetError(f"no spiral of {henries * 1e9:g} nH fits the rule")
 
 
-def area_budget(drawn_core_um2, found):
-    """Drawn core, the estimated blocks scaled by the core's own ratio of drawn area
-    to device outlines, the decoupling at its outlines and the spirals at their squares."""
-    core_devices = sum(area for _, area in found.get("core", []))
-    if core_devices <= 0:
-        raise DatasheetError("the core has no devices")
-    factor = drawn_core_um2 / core_devices
-    rows = [{"block": "core", "devices_um2": core_devices, "area_um2": drawn_core_um2, "how": "drawn"}]
-    for block in ESTIMATED_BLOCKS:
-        devices = sum(area for _, area in found.get(block, []))
-        rows.append({"block": block, "devices_um2": devices, "area_um2": devices * factor, "how": "factor"})
-    decoupling = sum(area for _, area in found.get("decoupling", []))
-    rows.append({"block": "decoupling", "devices_um2": decoupling, "area_um2": decoupling, "how": "outlines"})
+def area_budget(drawn_um2, found):
+    """Each drawn block at its lvs area times its instances, the pads at their
+    squares and the spirals at theirs."""
+    instances = found.get("blocks", {})
+    if set(instances) != set(drawn_um2):
+        raise DatasheetError(f"the netlist places {listing(sorted(instances))} and the lvs reports give "
+                             f"{listing(sorted(drawn_um2))}")
+    rows = [{"block": block, "count": len(instances[block]), "cell_um2": drawn_um2[block],
+             "area_um2": len(instances[block]) * drawn_um2[block], "how": "drawn"}
+            for block in DRAWN_BLOCKS if block in drawn_um2]
+    pads = len(found.get("pads", []))
+    rows.append({"block": "pads", "count": pads, "cell_um2": PAD_SIDE_UM ** 2, "area_um2": pads * PAD_SIDE_UM ** 2,
+                 "how": "pad"})
     for where, henries in found.get("inductors", []):
         turns, outer, inner = spiral_outline(henries)
-        rows.append({"block": where, "devices_um2": None, "area_um2": outer ** 2, "how": "spiral",
+        rows.append({"block": where, "area_um2": outer ** 2, "how": "spiral",
                      "henries": henries, "turns": turns, "outer_um": outer, "inner_um": inner})
-    return rows, factor
+    return rows
 
 
 def board_inductance(path, name="lg"):
@@ -517,14 +486,18 @@ def board_inductance(path, name="lg"):
     return spice_value(f"{{{name}}}", parameters, path)
 
 
-def core_area(report_path):
+def lvs_report(arguments, block):
+    return Path(str(arguments.lvs_reports).replace("{block}", block))
+
+
+def block_area(report_path, block):
     try:
         report = json.loads(read_text(report_path, ": run make lvs"))
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{report_path}: {error}") from None
-    value = report.get("figures", {}).get("core.area_um2") if isinstance(report, dict) else None
+    value = report.get("figures", {}).get(f"{block}.area_um2") if isinstance(report, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-        raise DatasheetError(f"{report_path} gives no core.area_um2: run make lvs")
+        raise DatasheetError(f"{report_path} gives no {block}.area_um2: run make lvs")
     return float(value)
 
 
@@ -789,7 +762,6 @@ class Inputs:
     transistor_gain_db: float
     budget: list
     areas: list
-    factor: float
     ports: list
     commit: str
     changed: list
@@ -825,15 +797,15 @@ def gather(arguments):
     budget = cascade_budget(gains, noise_figures["lna_nf_db"], noise_figures["cascade_nf_friis_db"], followers)
 
     subcircuits, parameters = read_netlist(ROOT / "circuits" / "frontend.sp")
-    found = collect(subcircuits, parameters, "cotton_rx", "cotton_rx", {"core", "bias", "ifbuf", "decoupling"}, {})
-    areas, factor = area_budget(core_area(arguments.core_report), found)
+    found = collect(subcircuits, parameters, "cotton_rx", "cotton_rx", set(DRAWN_BLOCKS), {})
+    areas = area_budget({block: block_area(lvs_report(arguments, block), block) for block in DRAWN_BLOCKS}, found)
     ports = read_ports(ROOT / "circuits" / "frontend.sp", ROOT / "README.md")
     lg_henries = board_inductance(ROOT / "benches" / "board.sp")
     commit, changed = tree_state(Path(arguments.out))
     s11 = s11_curves(runs)
     wide = wide_noise(Path(arguments.codes))
     return Inputs(arguments, runs, configuration, models, sweep, codes, noise_figures, transistor_gain_db,
-                  budget, areas, factor, ports, commit, changed, s11, wide, levels, lg_henries)
+                  budget, areas, ports, commit, changed, s11, wide, levels, lg_henries)
 
 
 DESIGN = (
@@ -915,7 +887,8 @@ def budget_lines(inputs):
         f"The LNA's noise figure is the noise bench's at {noise_figures['nf_frequency_ghz']:g} GHz on the "
         "extracted core. ngspice has no periodic noise analysis, so the chain's noise figure is the noise "
         "bench's Friis estimate, made with the quad held in one state and the mixer's share of the held chain "
-        "scaled by (pi/2)^2. Image noise is not counted. The followers' share is an estimate by hand: the "
+        "scaled by (pi/2)^2. It leaves out the noise of the image band, which the LNA's tank passes, so it is "
+        "a double-sideband estimate. The followers' share is an estimate by hand: the "
         f"thermal noise of the two {FILTER_OHMS:.0f} ohm resistors of their RC filters, referred to the "
         "source through the pin ratio and the LNA's and mixer's gains, for one sideband. The followers' "
         "transistors are not counted, and no noise run of the followers was made.", "",
@@ -1007,37 +980,31 @@ def area_lines(inputs):
     for row in inputs.areas:
         total += row["area_um2"]
         if row["how"] == "drawn":
-            rows.append(["core", "drawn, area from the lvs check", f"{row['area_um2']:,.0f}"])
-        elif row["how"] == "factor":
-            rows.append([row["block"], f"{row['devices_um2']:,.0f} um2 of device outlines times {inputs.factor:.2f}",
-                         f"{row['area_um2']:,.0f}"])
-        elif row["how"] == "outlines":
-            rows.append(["decoupling, both supplies", "device outlines", f"{row['area_um2']:,.0f}"])
+            times = f", {row['count']} of {row['cell_um2']:,.0f}" if row["count"] > 1 else ""
+            rows.append([row["block"], f"drawn, area from the lvs check{times}", f"{row['area_um2']:,.0f}"])
+        elif row["how"] == "pad":
+            rows.append([f"{row['count']} pads", f"estimate, {PAD_SIDE_UM:g} um squares", f"{row['area_um2']:,.0f}"])
         else:
             name = "Ls" if row["block"].endswith("xls") else "Ld" if row["block"].endswith("xld") else row["block"]
             rows.append([f"{name}, {row['henries'] * 1e9:.3g} nH",
-                         f"{row['turns']} turns, {row['outer_um']:.0f} um outer and "
+                         f"estimate, {row['turns']} turns, {row['outer_um']:.0f} um outer and "
                          f"{row['inner_um']:.0f} um inner diameter",
                          f"{row['area_um2']:,.0f}"])
     rows.append(["total", "", f"{total:,.0f}"])
-    core = inputs.areas[0]
+    reports = listing(relative(lvs_report(inputs.arguments, block)) for block in DRAWN_BLOCKS)
     return ["## Area", "",
-            "The core is drawn and the lvs check of signoff/core.toml gives its area. The other blocks are "
-            "estimates until they are drawn.", ""] + table(["block", "how", "area (um2)"], rows) + [
+            "Every block but the inductors and the pads is drawn, and the lvs check of its own configuration "
+            f"gives its area ({reports}). The chip places the decoupling twice, once on each of vdd_lna and "
+            "vdd_mix. The inductors and the pads are estimates.", ""] + table(["block", "how", "area (um2)"], rows) + [
         "",
-        "A device's outline is the kit cell's for its W, L and fingers. A MOS device spans its fingers and "
-        "contacted diffusions along the gate and its finger width with the poly end caps across it, and a PMOS "
-        "device adds the NWell enclosure. A resistor adds its contact heads and a MIM capacitor its bottom "
-        f"plate. The layout factor of {inputs.factor:.2f} is the drawn core's area over the outlines of its own "
-        f"devices ({core['devices_um2']:,.0f} um2), so it carries the spacing, guard rings and wiring of the "
-        "drawn core into the bias block and the followers. The decoupling is counted at its outlines alone, "
-        "because its long fingers tile in rows with little space between them.", "",
-        f"Each on-chip inductor is taken as an octagonal spiral of {SPIRAL_WIDTH_UM:g} um TopMetal2 at "
+        f"Each pad is taken as a {PAD_SIDE_UM:g} um square of TopMetal2, the size whose capacitance the chip's "
+        "netlist estimates. Each on-chip inductor is taken as an octagonal spiral of "
+        f"{SPIRAL_WIDTH_UM:g} um TopMetal2 at "
         f"{SPIRAL_SPACE_UM:g} um spacing, with the fewest turns that bring its inner diameter to at most two "
         "thirds of the outer one. Its size is solved from the current-sheet expression of Simple Accurate "
         "Expressions for Planar Spiral Inductances (Mohan, Hershenson, Boyd and Lee), and its area is the "
-        "square round the outer turn, with no keep-out. The pads with their ESD diodes and supply clamps, the "
-        "seal ring and the routes between the blocks are not counted.", ""]
+        "square round the outer turn, with no keep-out. The ESD diodes and supply clamps, the seal ring and "
+        "the routes between the blocks are not counted.", ""]
 
 
 def sweep_sentences(sweep, path):
@@ -1099,8 +1066,8 @@ def document(inputs, out):
     sweep = f"the p1db sweep in {sweep}" if inputs.sweep is not None else f"no p1db sweep, since {sweep} is missing"
     lines = [
         f"Generated by {GENERATOR} from the sign-off {plural} in {runs}, the code runs in "
-        f"{relative(inputs.arguments.codes)}, the model records in {model_folders}, the lvs report in "
-        f"{relative(inputs.arguments.core_report)} and {sweep}. Do not edit it by hand.", "",
+        f"{relative(inputs.arguments.codes)}, the model records in {model_folders}, the lvs reports in "
+        f"{relative(Path(inputs.arguments.lvs_reports).parent.parent)} and {sweep}. Do not edit it by hand.", "",
         "# cotton-rx datasheet", "",
         "## Design", "",
         DESIGN + " " + corner_sentence(inputs.configuration["corner"])
@@ -1137,8 +1104,8 @@ def main(argv):
     parser.add_argument("--model", help="folder of CORNER/model.json, the runs' spec/model unless given")
     parser.add_argument("--codes", default=ROOT / "build/codes", help="the folder make codes writes")
     parser.add_argument("--sweep", default=ROOT / "doc/p1db_sweep.csv", help="the p1db sweep's csv")
-    parser.add_argument("--core-report", default=ROOT / "build/signoff/core/report.json",
-                        help="report.json of the lvs check of signoff/core.toml")
+    parser.add_argument("--lvs-reports", default=str(ROOT / "build/signoff/{block}.lvs/report.json"),
+                        help="report.json of each drawn block's lvs check, {block} standing for its name")
     parser.add_argument("--configuration", default=ROOT / "signoff/frontend.toml")
     parser.add_argument("--out", default=ROOT / "doc")
     arguments = parser.parse_args(argv)

@@ -20,7 +20,7 @@ COMPRESSION_DB = 1.0
 FIGURES = ["gain_db", "if_amplitude_mv"]
 JOBS = 6
 RECORD = "sweep.json"
-NETLIST = "the extracted core with the schematic bias block and IF followers"
+NETLIST = "the extracted core, bias block, IF followers and decoupling"
 GENERATOR = "make p1db-sweep (scripts/p1db_sweep.py)"
 
 
@@ -306,13 +306,14 @@ def run_one(corner, level, commit, clean):
 
 
 def run(corners, levels, jobs):
-    netlist = BUILD / "extracted" / "core.spice"
-    if not netlist.is_file():
-        print(f"p1db_sweep: no {netlist.relative_to(ROOT)}, run make pex first", file=sys.stderr)
-        return 2
+    for block in ("core", "bias", "ifbuf", "decoupling"):
+        netlist = BUILD / "merged" / f"{block}.spice"
+        if not netlist.is_file():
+            print(f"p1db_sweep: no {netlist.relative_to(ROOT)}, run make extraction first", file=sys.stderr)
+            return 2
     commit, clean = git_state()
     tasks = [(corner, level) for level in levels for corner in corners]
-    print(f"{len(tasks)} conv runs on the extracted core, {jobs} at a time, at "
+    print(f"{len(tasks)} conv runs on the extracted blocks, {jobs} at a time, at "
           f"{describe_provenance([(commit, clean)])}", flush=True)
     failures = 0
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -529,7 +530,7 @@ def report(corners, levels, out, build=BUILD):
 
 
 DESCRIPTION = """\
-run     runs the conv bench on the extracted core at every corner and input
+run     runs the conv bench on the extracted blocks at every corner and input
         level, JOBS at a time (6 unless JOBS is set), keeps going past a failed
         run, and records each run's output as sweep.json in its folder under
         build/sim/CORNER-extracted/. It exits 1 when a run failed.

@@ -347,28 +347,23 @@ def test_budget_chain_quieter_than_lna_fails():
 
 # area
 
-def test_device_outlines():
-    outline = datasheet.device_outline_um2
-    assert outline("sg13_lv_nmos", {"w": "1u", "l": "0.13u", "ng": "1"}, {}, "m") == pytest.approx(1.36 * 0.81)
-    assert outline("sg13_lv_nmos", {"w": "80u", "l": "0.26u", "ng": "8"}, {}, "m") == pytest.approx(10.36 * 5.42)
-    assert outline("sg13_lv_pmos", {"w": "8u", "l": "1u", "ng": "4"}, {}, "m") == pytest.approx(2.62 * 6.44)
-    assert outline("rppd", {"w": "2u", "l": "1.7u"}, {}, "r") == pytest.approx(2.4 * 2.92)
-    assert outline("cap_cmim", {"w": "10u", "l": "10u"}, {}, "c") == pytest.approx(11.2 * 11.2)
-    with pytest.raises(datasheet.DatasheetError):
-        outline("sg13_lv_nmos", {"w": "1u"}, {}, "m")
-    with pytest.raises(datasheet.DatasheetError):
-        outline("npn13G2", {"w": "1u", "l": "1u"}, {}, "q")
-
-
 def test_area_of_a_netlist():
     subcircuits, parameters = datasheet.read_netlist(CASES / "netlist.sp")
     found = datasheet.collect(subcircuits, parameters, "chip", "chip", {"core", "bias"}, {})
-    assert sum(area for _, area in found["core"]) == pytest.approx(1.36 * 0.81 + 125.44)
-    assert sum(area for _, area in found["bias"]) == pytest.approx(2.62 * 6.44 + 2.4 * 2.92)
+    assert found["blocks"] == {"core": ["chip.xcore"], "bias": ["chip.xbias_a", "chip.xbias_b"]}
+    assert found["pads"] == ["chip.xpad"]
     assert found["inductors"] == [("chip.xcoil", pytest.approx(2e-9))]
-    rows, factor = datasheet.area_budget(2 * (1.36 * 0.81 + 125.44), found)
-    assert factor == pytest.approx(2.0)
-    assert rows[1]["area_um2"] == pytest.approx(2 * (2.62 * 6.44 + 2.4 * 2.92))
+    rows = datasheet.area_budget({"core": 300.0, "bias": 20.0}, found)
+    assert [(row["block"], row["area_um2"]) for row in rows[:3]] == [("core", 300.0), ("bias", 40.0), ("pads", 6400.0)]
+    rows = datasheet.area_budget({"core": 20.0, "bias": 300.0}, found)
+    assert [row["area_um2"] for row in rows[:2]] == [20.0, 600.0]
+
+
+def test_area_without_a_drawn_block_fails():
+    subcircuits, parameters = datasheet.read_netlist(CASES / "netlist.sp")
+    found = datasheet.collect(subcircuits, parameters, "chip", "chip", {"core", "bias"}, {})
+    with pytest.raises(datasheet.DatasheetError, match="lvs reports"):
+        datasheet.area_budget({"core": 300.0}, found)
 
 
 def test_device_in_no_block_fails():
@@ -422,13 +417,14 @@ def test_codes_without_a_figure_fails(tmp_path):
         datasheet.read_codes(tmp_path)
 
 
-def test_core_area(tmp_path):
+def test_block_area(tmp_path):
     path = tmp_path / "report.json"
-    path.write_text(json.dumps({"figures": {"core.area_um2": 35694.2}}))
-    assert datasheet.core_area(path) == 35694.2
+    path.write_text(json.dumps({"figures": {"bias.area_um2": 4210.5, "core.area_um2": 35694.2}}))
+    assert datasheet.block_area(path, "core") == 35694.2
+    assert datasheet.block_area(path, "bias") == 4210.5
     for text in ["{", json.dumps({"figures": {}}), json.dumps({"figures": {"core.area_um2": "big"}})]:
         path.write_text(text)
         with pytest.raises(datasheet.DatasheetError):
-            datasheet.core_area(path)
+            datasheet.block_area(path, "core")
     with pytest.raises(datasheet.DatasheetError, match="run make lvs"):
-        datasheet.core_area(tmp_path / "absent.json")
+        datasheet.block_area(tmp_path / "absent.json", "core")

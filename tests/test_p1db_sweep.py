@@ -147,8 +147,8 @@ def test_failed_run_takes_the_last_error_line_of_its_log():
 
 
 def test_failed_run_without_a_log_takes_its_last_message():
-    assert sweep.parse_output(2, "", "sim: no core.spice, run make pex first\n") == \
-        (None, "sim: no core.spice, run make pex first")
+    assert sweep.parse_output(2, "", "sim: no core.spice, run make extraction first\n") == \
+        (None, "sim: no core.spice, run make extraction first")
     assert "signal 9" in sweep.parse_output(-9, "", "")[1]
 
 
