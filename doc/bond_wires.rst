@@ -8,15 +8,43 @@ decouples vdd_lna and vdd_mix outside the drawn core, each with 34 pF of MOS
 capacitance straight across the supply and 34 pF more behind 5 ohm
 (``circuits/decoupling.sp``).
 
-The table below was made at tt on the extracted core, with 1 nH on each of
-the four supply pins and none on vss, which is taken as downbonded to the
-exposed pad. Each run with bond wires is ``signoff sim
-signoff/frontend.toml BENCH --corner tt --at lbond=1e-9``, outside CI, with
-``lbond`` the inductance of ``supply_bonds`` in ``benches/board.sp``. The
-first row is the sign-off run of the CI run of commit 21420db, with no bond
-wire, and the second was run at the same commit on the merged netlist with
-the pads and their ESD. K is the least over the four current codes, and gain
+The decoupling is drawn (``layout/decoupling.py``), and its own
+configuration holds its impedance from the supply port at 2.44 GHz to at
+most 2 ohm on an extraction with resistance, 1.59 ohm at ss_hot the worst.
+The table below was made at tt at commit ab96dd2, with every block but the
+inductors and pads on its merged extraction, the decoupling's capacitance
+only. The row with 1 nH on each of the four supply pins and none on vss,
+which is taken as downbonded to the exposed pad, is ``signoff sim
+signoff/frontend.toml BENCH --corner tt --at lbond=1e-9`` for the sparam and
+conv benches, outside CI, with ``lbond`` the inductance of ``supply_bonds``
+in ``benches/board.sp``. The row without bond wires is the clean run of the
+sign-off's fault check, ``signoff run signoff/frontend.toml --only faults``,
+at the same commit. K is the least over the four current codes, and gain
 and S11 are at ib = 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling
+     - Bond wires
+     - K
+     - S11 (dB)
+     - Conversion gain (dB)
+   * - MOS, drawn and extracted
+     - none
+     - 3.39
+     - -21.80
+     - 19.74
+   * - MOS, drawn and extracted
+     - 1 nH
+     - 2.60
+     - -18.42
+     - 19.22
+
+The bond wires cost 0.52 dB of gain and 3.4 dB of S11, and K stays above 2.
+Before the large-signal path and the drawing, with the schematic decoupling
+and bias block and followers, at commit 21420db, the same two runs gave the
+rows below. The first is the sign-off run of the CI run of that commit.
 
 .. list-table::
    :header-rows: 1

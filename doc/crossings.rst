@@ -4,15 +4,11 @@ Crossing corners
 The specification's ranges allow corners beyond the four of the sign-off.
 Every bench but the offset and pins runs was run once at each of them,
 outside CI, with ``scripts/sim --extracted BENCH CORNER`` on the merged
-netlist of the drawn core with the common-mode hold, and the schematic bias
-block, IF followers and pads, at commit 6c2534b. The RC filters before the
-followers came after that run, so the conv, settle and cmloop benches were
-run again at commit 680c7cb, which gave the gain, settling, supply, power,
-IF common mode and hold columns. The NF, S11 and K columns are from
-6c2534b, whose core and LNA are the same. No block stopped working and no
-row of the specification or of the hold was missed. The IF common mode
-with the LO running, a stretch row of the project's own, falls to 0.279 V at
-ss_hot_bcs against its 0.3 V.
+netlists of all four drawn blocks (core, bias block, IF followers and
+decoupling) with the schematic inductors and pads, at commit ab96dd2. No
+block stopped working and no row of the specification or of the hold was
+missed. The IF common mode with the LO running, a stretch row of the
+project's own, falls to 0.281 V at ss_hot_bcs against its 0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -32,68 +28,68 @@ ss_hot_bcs against its 0.3 V.
      - Hold time constant (ns)
    * - ss_hot_bcs
      - ss, 1.08 V, 85 C, bcs
-     - 20.34
-     - 2.00
-     - -13.51
+     - 20.28
+     - 2.01
+     - -13.56
      - 3.36
-     - 0.32
-     - 0.68
-     - 6.95
-     - 7.79
-     - 0.279
-     - 2.76
+     - 0.37
+     - 0.77
+     - 6.91
+     - 7.74
+     - 0.281
+     - 2.72
      - 6.6
    * - ff_hot_low
      - ff, 1.08 V, 85 C, typical
-     - 20.99
+     - 20.94
      - 1.94
-     - -21.52
+     - -21.62
      - 3.23
-     - 0.34
-     - 0.71
-     - 6.71
-     - 7.53
-     - 0.371
-     - 5.26
+     - 0.32
+     - 0.76
+     - 6.68
+     - 7.49
+     - 0.374
+     - 5.20
      - 7.1
    * - ff_hot_wcs
      - ff, 1.08 V, 85 C, wcs
-     - 20.50
-     - 1.95
-     - -17.84
+     - 20.44
+     - 1.96
+     - -17.80
      - 3.22
-     - 0.50
-     - 0.86
-     - 5.99
-     - 6.74
-     - 0.389
-     - 6.90
+     - 0.48
+     - 0.90
+     - 5.96
+     - 6.71
+     - 0.391
+     - 6.84
      - 7.6
    * - sf
      - sf, 1.20 V, 27 C, typical
-     - 20.01
+     - 19.92
      - 1.72
-     - -20.99
-     - 3.39
-     - 0.53
-     - 0.71
-     - 5.04
-     - 6.32
-     - 0.473
-     - 5.13
+     - -21.11
+     - 3.40
+     - 0.52
+     - 0.75
+     - 5.00
+     - 6.27
+     - 0.476
+     - 5.05
      - 7.1
    * - fs
      - fs, 1.20 V, 27 C, typical
-     - 19.94
-     - 1.71
-     - -21.94
-     - 3.36
-     - 0.48
-     - 0.77
-     - 5.19
-     - 6.51
-     - 0.516
-     - 5.88
+     - 19.86
+     - 1.72
+     - -22.07
+     - 3.37
+     - 0.44
+     - 0.82
+     - 5.15
+     - 6.47
+     - 0.518
+     - 5.80
      - 7.2
 
 The gain, NF, S11, power and IF common mode are at ib = 10, K is the least
@@ -104,9 +100,14 @@ reference raises every current as the rppd sheet resistance falls, so the
 drop across the mixer loads grows, the mix nodes sit lowest and the
 followers' sinks have the least headroom. Its S11 is also the worst of the
 crossings. At ss_hot_bcs the chain also compresses most: the headroom bench
-reads 18.76 dB at -28 dBm at commit 680c7cb, 1.58 dB under its small-signal gain, so there the
-input P1dB lies below the stretch row's -28 dBm (``doc/large_signal.rst``).
-The highest gain of the crossings is 20.99 dB at ff_hot_low,
-against 23.95 dB before the large-signal path. The filters' 2 pF behind
-420 ohm on each mix node raise the hold's overshoot at the crossings from
-3.2 % at most to 6.9 % at most, against the row's 20 %.
+reads 18.75 dB at -28 dBm at the same commit, 1.53 dB under its small-signal
+gain, so there the input P1dB lies below the stretch row's -28 dBm
+(``doc/large_signal.rst``). The highest gain of the crossings is 20.94 dB at
+ff_hot_low, against 23.95 dB before the large-signal path. The filters' 2 pF
+behind 420 ohm on each mix node keep the hold's overshoot at the crossings
+at 6.8 % at most, against the row's 20 %.
+
+Against the run with the schematic bias block, followers and decoupling and
+their estimated wire loads, at commits 6c2534b and 680c7cb, the gains are
+0.05 to 0.09 dB lower, the settling after en 0.04 to 0.09 us longer, and the
+IF common mode 2 to 3 mV higher at every crossing.

@@ -376,7 +376,7 @@ L5 belongs to the drawn decoupling and is in the last table.
      - serious
      - lo_cm is not lowered. The headroom bench reads the Gm drain at that
        instant, 0.10 V at -28 dBm at ss_hot, short of the 50 mV rule, with
-       0.55 dB of compression there.
+       0.43 dB of compression there with every block drawn.
      - the headroom bench at ss_hot
    * - B3
      - A loop that servos vb_gm compresses the fundamental by about 1.9 dB

@@ -217,7 +217,8 @@ its gain loss at ss_cold. Its 2 pF behind 420 ohm on each mix node raises the
 hold's overshoot to at most 6.9 % (``doc/crossings.rst``).
 
 The headroom bench (``scripts/sim --extracted headroom CORNER``, -28 dBm,
-on the merged extraction at commit 680c7cb) gives these figures.
+on the merged extractions of all four drawn blocks at commit ab96dd2) gives
+these figures.
 
 .. list-table::
    :header-rows: 1
@@ -229,24 +230,25 @@ on the merged extraction at commit 680c7cb) gives these figures.
      - On quad Vds at the LO peak (V)
      - Gm drain at the LO zero crossing (V)
    * - ss_hot
-     - 19.72
-     - 0.666
-     - 0.360
-     - 0.060
+     - 19.68
+     - 0.669
+     - 0.364
+     - 0.062
      - 0.103
    * - ss_hot_bcs
-     - 18.76
-     - 0.645
-     - 0.318
-     - 0.059
+     - 18.75
+     - 0.647
+     - 0.321
+     - 0.060
      - 0.103
 
-At the ss_hot_bcs crossing the chain loses 1.58 dB at -28 dBm against its
-small-signal 20.34 dB, so there the input P1dB lies below -28 dBm. That
+At the ss_hot_bcs crossing the chain loses 1.53 dB at -28 dBm against its
+small-signal 20.28 dB, so there the input P1dB lies below -28 dBm. That
 crossing is outside the sign-off's corners and was run once. The headroom
 rule of every MOS at least 50 mV above its saturation voltage
 is not met at -28 dBm at ss_hot. The on quad device works as a switch with
-60 mV across it, and the Gm drain falls to 0.10 V at the LO zero crossing,
+62 mV across it, and the Gm drain falls to 0.10 V at the LO zero crossing,
 where both quad devices of a side share a Gm current three to four times its
-mean. The chain still loses only 0.55 dB there. A smaller LO at the quad
+mean. The chain still loses only 0.43 dB there, against its small-signal
+20.11 dB in the sign-off's clean fault run at the same commit. A smaller LO at the quad
 gates would lower the quad's floor, and was not built.

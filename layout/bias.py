@@ -352,8 +352,4 @@ def draw(layout):
 
 if __name__ == "__main__":
     layout = drawing.new_layout()
-    cell = draw(layout)
-    print(drawing.write(cell))
-    for net, found in sorted(drawing.pins(cell).items()):
-        for metal, box in found:
-            print(f"pin {net}: {metal} {box}")
+    print(drawing.write(draw(layout)))

@@ -93,10 +93,11 @@ and power are at ib = 10.
 | bleeds' source-gate voltage with en low | at most 0.35 V | 0.326 V | ss_cold | extracted core, cmloop bench |
 
 The last sixteen rows are the project's own. The model's gain row holds the
-model's own gain to the specification's 14 dB at ss_cold alone, the corner
-of least margin, so that the fault aimed at it reruns one model bench and not
-four. The matrix-size row fails a chain run on the schematic core, which has
-762 equations against 856 with the merged extracted core. The row at
+model's own gain to the specification's 14 dB at every corner. The
+matrix-size row fails a chain run on any schematic block: the lower chain
+run has 918 equations with every block's merged extraction, and 916, 910,
+866 and 824 with the decoupling, the followers, the bias block or the core
+on its schematic (762 with all four), so its bound is 917. The row at
 -28 dBm holds the model's gain to a transistor conv run at the stretch row's
 limit, for the comparison only. The lead row holds every level of the
 model's chain run to at least five of its own step's common-mode time
@@ -114,10 +115,7 @@ mu stays just above 1 because port 2 of the sparam bench sees Ld almost as a
 short at low frequency through its 5 kohm reference, so |S22| is close to 1.
 K is the meaningful margin there. The specification sets K on the schematic.
 It is judged here on the extracted core, the harder case, and `make corners`
-prints the schematic figure. The sign-off's note on every row of
-`signoff/frontend.toml` calls it met on the schematic, although the same run
-lists only the bias block and the IF followers as simulated without a
-layout.
+prints the schematic figure.
 
 The retune for the kit's rf devices and the ESD, and the large-signal path
 after it, aimed at a worst gain of at least 16.5 dB, a worst LNA NF of at
@@ -150,13 +148,15 @@ than the LNA alone at tt (13.8 dB at ss_cold), because the 3 pF IF
 capacitors shunt the mix nodes at the RF, and the measurement refuses a hold
 that passes more than 20 dB less.
 
-Against the schematic of the same circuits at tt before the large-signal
-path (22.40 dB from `scripts/sim conv tt`, and an LNA NF of 1.96 dB from
-`scripts/sim noise tt`, both run at commit 6296afc), the extracted core read
-0.47 dB more gain and a lower LNA NF (1.66 dB). That comparison was not
-repeated after the change. The schematic's devices carry the kit's pre-layout estimate of
-fringe and overlap capacitance (`pre_layout=1`), which the extracted devices
-leave out in favour of the extracted wires.
+Against the schematic of the same circuits at tt with the schematic's own
+estimated wire loads (19.59 dB from `scripts/sim conv tt`, and an LNA NF of
+2.03 dB and a Friis estimate of 2.37 dB from `scripts/sim noise tt`, both
+run at commit ab96dd2), the extracted blocks read 0.15 dB more gain
+(19.74 dB) and a lower LNA NF (1.72 dB, Friis 2.01 dB) in the clean run of
+`signoff run signoff/frontend.toml --only faults` at the same commit. The
+schematic's devices carry the kit's pre-layout estimate of fringe and overlap
+capacitance (`pre_layout=1`), which the extracted devices leave out in favour
+of the extracted wires.
 
 The model's gain at -55 dBm lies within 0.09 to 0.57 dB of the transistors'
 at each corner. The stretch P1dB row is taken from the model, as the
@@ -168,29 +168,34 @@ output rises with the input up to -15 dBm at every corner. Before the
 large-signal path it was -30.92 dBm at tt and -33.14 dBm at ss_hot
 (`doc/large_signal.rst`).
 
-The planted fault that removes the start-up device fails the start-up row at
+Both circuit faults are planted in the bias block's schematic and its layout
+script together, and their build, `make extraction`, draws, extracts and
+merges every block again, so the sign-off simulates the patched block as
+drawn. The fault that removes the start-up device fails the start-up row at
 ss_cold (0.13 mA), where the loop stays in its zero-current state. The
-planted model fault, a decimal point slipped in the width of the bias output
-that feeds the mixer (`tests/faults/mixer_mirror_width.patch`), takes the
-model's gain at ss_cold to 4.94 dB, and the model's gain row catches it. In
-the CI run of d666bc2 the starved mixer settled so slowly that the model
-bench refused its chain run and the fault went uncaught. The bench now
-prints the gain and holds the settling in its own row instead.
-The planted layout fault, a via stack left out of the ls path, fails lvs.
+decimal point slipped in the width of the bias output that feeds the mixer
+(`tests/faults/mixer_mirror_width.patch`) takes the conversion gain to
+0.02 dB at ss_cold and under 6 dB at every corner, and the conversion-gain
+row catches it. Both were run once by hand with
+`signoff run signoff/frontend.toml --only faults` at commit ab96dd2, which
+printed 'caught by' for each. The slipped mirror was aimed at the model's
+gain row before, which reran the model bench at ss_cold for about 6 min of
+the CI run, and the conv bench at the four corners takes about half of
+that. The planted layout fault, a via stack left out of the ls path, fails
+lvs.
 Every bench but the offset and pins runs was also run once at the crossing
-corners that the ranges allow, on the merged extracted core at commit
-6c2534b, and the conv, settle and cmloop benches again at commit 680c7cb
-after the RC filters (`doc/crossings.rst`). No row of the specification was
-missed there. The IF common mode, a stretch row of the project's own, falls
-to 0.279 V at ss_hot_bcs, where the constant-gm reference gives the mixer
-loads their largest drop, and there the chain loses 1.58 dB at -28 dBm.
-With 1 nH of bond wire on each supply pin the conversion gain at tt was
-22.25 dB, S11 -18.39 dB and K 2.55 before the large-signal path
-(`doc/bond_wires.rst`). That run was not repeated.
+corners that the ranges allow, on the merged extractions of all four drawn
+blocks at commit ab96dd2 (`doc/crossings.rst`). No row of the
+specification was missed there. The IF common mode, a stretch row of the
+project's own, falls to 0.281 V at ss_hot_bcs, where the constant-gm
+reference gives the mixer loads their largest drop, and there the chain
+loses 1.53 dB at -28 dBm. With 1 nH of bond wire on each supply pin and the
+drawn decoupling, the conversion gain at tt was 19.22 dB, S11 -18.42 dB and
+K 2.60, against 19.74 dB, -21.80 dB and 3.39 without (`doc/bond_wires.rst`).
 
 ## Layout
 
-![core layout](doc/layout.png)
+![the four drawn blocks, core, bias, ifbuf and decoupling, left to right](doc/layout.png)
 
 `layout/core.py` draws the core on the kit's PCells and writes
 `build/layout/core.gds`, which is never committed. It places four block
@@ -254,6 +259,36 @@ the same row tied at one end, which fails. The wide-metal spacing rules
 as the specification states them, and the drc check of the sign-off runs
 them, so the project writes no copy of them.
 
+### Bias block, IF followers and decoupling
+
+The other three blocks are drawn as leaf cells, each by its own script on the
+kit's PCells, and signed off in its own configuration of kind analog with one
+row on the block alone. `make extraction` draws all four blocks, merges the
+fingers of each extraction into `build/merged/BLOCK.spice`, and writes each
+block's LEF into `build/lef/`. The chip's benches simulate those merged
+netlists, capacitance only. The routes between the blocks keep their
+estimated wire loads in `frontend.sp`. The areas are those of the lvs checks.
+
+| block | script | size (um) | area (um2) | arrangement |
+|---|---|---|---|---|
+| bias | `layout/bias.py` | 237.9 by 25.1 | 5,942 | the PMOS mirror units of 2 um in one row of 72 drain-sharing pairs, each output's pairs spread evenly along it, a dummy at each end; the beta multiplier as dummy W W D W W dummy with the diode central; the 34 rppd units of the reference resistor in one row in the mixer loads' orientation, a shorted dummy at each end |
+| ifbuf | `layout/ifbuf.py` | 81.6 by 37.7 | 3,076 | the followers as one row of 16 fingers in p n n p order over their source strips, a dummy at each end; the sinks as one row of 44 fingers with xmd in the middle, the right half the left one mirrored with p and n swapped; the filters and both 2 pF MIMs mirrored about the centre line, with both rows under the capacitors |
+| decoupling | `layout/decoupling.py` | 80.6 by 154.0 | 12,432 | each 34 pF device as three arrays of three row pairs of 15 fingers of 5 um, in rings of substrate ties; a grid of 3.4 um strips on Metal4, Metal5 and TopMetal1 over each half, alternately supply and vss or damp, fed from 80 um TopMetal1 port bars at the top and bottom edges |
+
+The decoupling's configuration, `signoff/decoupling.toml`, extracts it with
+resistance (`parasitics = "rc"`), because a long, thin feed of MOS
+capacitance passes every capacitance check and still fails at the LO and RF.
+Its row holds the impedance from the supply port at 2.44 GHz to at most
+2 ohm. The chip's benches take its capacitance-only netlist, which that row
+justifies. The LEF of each block, the core too, comes from Magic's
+`lef write -hide` (`layout/lef.tcl`) after the labels named on the
+schematic's subcircuit line are made into ports, so the core's probe labels
+stay under the obstruction. The sign-off's lef check judges each one's size,
+pins and cover.
+
+`layout/latchup.py` gives 8.08 um for the bias block, 17.71 um for the
+followers and 18.70 um for the decoupling, against 20 um.
+
 ## Ports
 
 | pin | direction | function |
@@ -289,11 +324,11 @@ One block a file in `circuits/`, each device with the reason for its size.
 | mirrors.sp | mirrors | 1:15 LNA diode, cascoded 1:8 Gm diode, the lo_cm replica |
 | cmhold.sp | cmhold | common-mode hold of the mix nodes: rhigh sense, rppd reference below the quiet common mode, error amplifier, two 300 um PMOS bleeds |
 | core.sp | core | the four above, the drawn core |
-| bias.sp | bias | beta multiplier with 34 rppd units, start-up, power-down, the four LNA codes, estimated wire loads |
-| ifbuf.sp | ifbuf | two source followers, each behind an RC filter of 420 ohm and 2 pF, and their mirrored sinks, estimated wire loads |
-| decoupling.sp | decoupling | 34 pF of MOS capacitance across a supply and 34 pF behind 5 ohm |
+| bias.sp | bias | beta multiplier with 34 rppd units, start-up, power-down, the four LNA codes, drawn by `layout/bias.py` |
+| ifbuf.sp | ifbuf | two source followers, each behind an RC filter of 420 ohm and 2 pF, and their mirrored sinks, drawn by `layout/ifbuf.py` |
+| decoupling.sp | decoupling | 34 pF of MOS capacitance across a supply and 34 pF behind 5 ohm, drawn by `layout/decoupling.py` |
 | inductors.sp | ind | lumped inductor with the series resistance for its Q at 2.44 GHz |
-| frontend.sp | cotton_rx, periphery, signal_pad, supply_pad | the chip: the core, and around it the bias block, the followers, Ls, Ld, the decoupling, the pads with their ESD diodes and supply clamps, and the wire loads of the routes outside the core, each with the length it assumes |
+| frontend.sp | cotton_rx, periphery, signal_pad, supply_pad | the chip: the core, and around it the bias block, the followers, Ls, Ld, the decoupling, the pads with their ESD diodes and supply clamps, and the wire loads of the routes between the blocks, each with the length it assumes |
 
 ## Benches
 
@@ -420,22 +455,23 @@ and the receiver wakes up after the supply and after en.
 | `make typ RF=2.44G LO=2.43G` | conversion gain, LNA NF at the RF, S11 and supply power at tt, schematic |
 | `make corners` | every bench at the four corners, schematic |
 | `make mc VDD=1.08` | the offset bench over 40 fixed-seed mismatch samples at tt, schematic |
-| `make layout drc lvs pex` | draws the core, then runs the sign-off's drc (and `layout/latchup.py`), lvs and pex checks, and writes `build/extracted/core.spice` |
-| `make extraction` | draws the core, takes Magic's netlist into `build/magic/core.spice` and merges its fingers into `build/merged/core.spice` |
-| `make picture` | writes `doc/layout.png` |
+| `make layout drc lvs` | draws the four blocks, then runs `layout/latchup.py` and the sign-off's drc and lvs checks of each block's configuration |
+| `make extraction` | draws the four blocks, takes Magic's netlist of each into `build/magic/`, merges its fingers into `build/merged/` and writes its LEF into `build/lef/` |
+| `make pex` | the core configuration's pex check, and `build/extracted/core.spice` |
+| `make picture` | writes `doc/layout.png`, the four drawn blocks side by side |
 | `make op-table` | writes `doc/operating_point.md` |
-| `make model` | the model bench at tt, extracted core |
+| `make model` | the model bench at tt, extracted blocks |
 | `make model-test` | the model's own tests in Icarus |
-| `make codes` | conv and noise at the four LNA codes and one wide noise run at tt, extracted core |
+| `make codes` | conv and noise at the four LNA codes and one wide noise run at tt, extracted blocks |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/frontend.toml` and `make codes` |
-| `make p1db-sweep` | the conv bench at -45 and -40 dBm and from -35 to -15 dBm in 1 dB steps at the four corners on the extracted core, outside CI, written to `doc/p1db_sweep.md` with the model beside it and every failed run |
+| `make p1db-sweep` | the conv bench at -45 and -40 dBm and from -35 to -15 dBm in 1 dB steps at the four corners on the extracted blocks, outside CI, written to `doc/p1db_sweep.md` with the model beside it and every failed run |
 | `make test` | the measurement and model tests, the layout, LU.b, then `signoff run` on each configuration in `signoff/` |
 
 `make typ` refuses, in one line and before any run, an RF at or below the LO,
 an RF, LO or IF that is not a whole number of the 10 MHz bins of the 100 ns
 window, and a frequency that does not parse. `scripts/sim BENCH CORNER` runs
 one bench by hand on the schematic, also at the crossing corners, and
-`scripts/sim --extracted BENCH CORNER` on the netlist that `make pex` wrote.
+`scripts/sim --extracted BENCH CORNER` on the merged netlists that `make extraction` wrote.
 
 `make test` is the test command, and `.ci/run` calls it. It needs ngspice,
 KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
@@ -459,31 +495,38 @@ rerun of the model bench at ss_cold.
 the mismatch samples, holds each figure to the limits, and plants the faults
 listed in the configurations. Its last line is the verdict, and only SIGNOFF
 PASS is signed off. `signoff/core.toml` (kind analog) checks the drawn core
-with drc, lvs and pex, holds S11 on it, and plants the layout fault.
-`signoff/frontend.toml` (kind models) simulates every locked row with the
-merged extracted core. Rows not met yet and parts of the specification not
-built yet stand in `signoff/pending` with their reasons, and `.ci/run` prints
-that list. A failed check whose item stands there gives SIGNOFF OPEN, never
-PASS. One row stands there now, the `tool:` row for the kit's LU.b, which
-says what the kit's rule misses and names the script that stands in for it.
-In the run above both `signoff/core.toml` and `signoff/frontend.toml` gave
-SIGNOFF PASS.
+with drc, lvs, pex and lef, holds S11 on it, and plants the layout fault.
+`signoff/bias.toml`, `signoff/ifbuf.toml` and `signoff/decoupling.toml`
+(kind analog, with the corners of `signoff/blocks.limits.toml`) check the
+other three drawn blocks the same way, each with one row on the block
+alone: the bias block's output currents at tt within 5 % of their design
+values at each LNA code, the followers' gain into 1 pF and 10 kohm at least
+-2 dB, and the decoupling's impedance from its supply port at 2.44 GHz at
+most 2 ohm on an rc extraction. `signoff/frontend.toml` (kind models)
+simulates every locked row with the merged extractions of all four blocks,
+and plants the two circuit faults, which edit the bias block's schematic
+and its layout script together and rebuild with `make extraction`. `make
+signoff` runs the five configurations side by side. Rows not met yet and
+parts of the specification not built yet stand in `signoff/pending` with
+their reasons, and `.ci/run` prints that list. A failed check whose item
+stands there gives SIGNOFF OPEN, never PASS. One row stands there now, the
+`tool:` row for the kit's LU.b, which says what the kit's rule misses and
+names the script that stands in for it.
 
 ## What is not done yet
 
-The bias block, the IF followers, the decoupling and the pads are not drawn,
-so their figures are schematic with estimated wire loads, and the datasheet
-estimates the area of the first two from their devices. The common-mode hold
-is drawn in the core. The input P1dB meets the stretch row's -28 dBm at
-every corner of the sign-off on the transistors' sweep, and the aim of
--25 dBm at all but ss_hot (-26.32 dBm). At the ss_hot_bcs crossing
-the chain loses 1.58 dB at -28 dBm, so its P1dB lies below -28 dBm there,
-and the headroom rule of 50 mV above saturation is not met by the quad and
-the Gm pair at -28 dBm at ss_hot (`doc/large_signal.rst`). The IF common
-mode with the LO running meets its stretch row at the four corners of the
-sign-off and misses it at the ss_hot_bcs crossing (0.279 V). The bond-wire
-comparison of `doc/bond_wires.rst` and the schematic comparison at tt were
-not repeated after the large-signal change.
+The inductors and the pads are not drawn, so they are schematic, the pads
+with an estimated capacitance, and the datasheet estimates their area. The
+routes between the blocks keep estimated wire loads. The input P1dB meets
+the stretch row's -28 dBm at every corner of the sign-off on the
+transistors' sweep, and the aim of -25 dBm at all but ss_hot (-26.32 dBm,
+from the sweep at commit 04996d0, before the blocks were drawn, and not run
+again). At the ss_hot_bcs crossing the chain loses 1.53 dB at -28 dBm, so
+its P1dB lies below -28 dBm there, and the headroom rule of 50 mV above
+saturation is not met by the quad and the Gm pair at -28 dBm at ss_hot
+(`doc/large_signal.rst`). The IF common mode with the LO running meets its
+stretch row at the four corners of the sign-off and misses it at the
+ss_hot_bcs crossing (0.281 V).
 
 Design failures met so far, each with its cause and fix, are in
 `doc/failures.rst`, and the design review of the plan is in
