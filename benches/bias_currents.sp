@@ -22,7 +22,7 @@ vif iref_if 0 pwl(0 0 1u 0.364)
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 save i(vlna) i(vmix) i(vif)
 set worst = 0
 foreach ib1 0 1

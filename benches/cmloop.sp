@@ -38,7 +38,7 @@ ipull_n mix_n 0 pwl(0 0 2u 0 2.001u 0.4m 2.2u 0.4m 2.201u 1.2m 2.4u 1.2m 2.401u 
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 save v(vdd) v(en) v(mix_p) v(mix_n) i(vmix) v(xcore.xcmhold.bleed_gate)
 tran 50p 4u 1.8u 50p
 wrdata cmloop.txt v(vdd) v(en) v(mix_p) v(mix_n) i(vmix) v(xcore.xcmhold.bleed_gate)

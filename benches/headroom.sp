@@ -37,7 +37,7 @@ rlo_n lo_source_n lo_n 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 save v(rf_in) v(board_rf) v(if_p) v(if_n) v(lo_p) v(lo_n) v(vdd) i(vlna) i(vmix) i(vif) i(vbias) v(mix_p) v(mix_n) v(lna_out) v(xcore.xgilbert.gm_drain_a) v(xcore.xgilbert.gm_drain_b) v(xcore.xgilbert.lo_gate_p) v(xcore.xgilbert.lo_gate_n)
 tran 5p 250n 0 5p
 wrdata conv.txt v(rf_in) v(board_rf) v(if_p) v(if_n) v(lo_p) v(lo_n) v(vdd) i(vlna) i(vmix) i(vif) i(vbias)

@@ -27,7 +27,7 @@ rlo_n lo_n 0 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 save v(if_p) v(if_n) i(vlna) i(vmix) i(vif) i(vbias)
 tran 1n 4u 0 1n
 let offset = v(if_p) - v(if_n)

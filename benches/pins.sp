@@ -29,7 +29,7 @@ rlo_n lo_source_n lo_n 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 
 * esd capacitance of each signal pin
 op

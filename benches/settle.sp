@@ -27,7 +27,7 @@ rlo_n lo_n 0 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 save v(vdd) v(en) i(vlna) i(vmix) i(vif) i(vbias)
 tran 1n 9u 0 1n
 wrdata settle.txt v(vdd) v(en) i(vlna) i(vmix) i(vif) i(vbias)

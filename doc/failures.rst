@@ -73,6 +73,20 @@ Matrix-size row below its bound after the merge
    so the row failed on the right netlist. The bound is now 740, between
    the two counts of the same run.
 
+Transients slowed by the extracted blocks
+   Once the bias block, the followers and the decoupling were simulated as
+   drawn beside the core, the CI run of 2d771a4 took 52 min of tests
+   against 23 min before. The timepoints had not changed. Run alone at tt,
+   the conv bench spent 133 s in its transient against 48 s with every block
+   on its schematic, 67 s of it in factoring. ngspice's default sparse solver
+   ordered the 910 equations with 7,713 fill-in entries, against 918 for the
+   schematics, because the extracted coupling capacitors join the nets of
+   neighbouring devices. Every transient deck now selects KLU, which orders
+   the same matrix with 1,672 and ran the conv bench in 52 s, with each
+   printed figure the same to six digits. The model bench at tt then took
+   4.8 min alone, with its chain run still at 918 equations. The noise decks
+   keep the sparse solver, because KLU breaks ``.noise`` in ngspice.
+
 LNA
 ---
 

@@ -32,7 +32,7 @@ rlo_n lo_n 0 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 save v(vdd) v(en) i(vsense_lna) i(vsense_mix)
 tran 1n 8u 0 1n
 wrdata bias.txt v(vdd) v(en) i(vsense_lna) i(vsense_mix)

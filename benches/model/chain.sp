@@ -38,7 +38,7 @@ rlo_n lo_source_n lo_n 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 save v(rf_source) v(rf_in) v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n) v(lo_p) v(lo_n) v(if_p) v(if_n)
 tran 5p $STOP 0 10p
 wrdata chain.txt v(rf_source) v(rf_in) v(xdut.lna_out) v(xdut.mix_p) v(xdut.mix_n) v(lo_p) v(lo_n) v(if_p) v(if_n)

@@ -50,6 +50,7 @@ xwire_mix_n mix_n 0 cparasitic c=8f
 
 .control
 set num_threads=1
+option klu
 op
 echo $&v(if_p) $&v(if_n) $&i(vsupply) > ifbuf_op.txt
 ac dec 40 1meg 20g
