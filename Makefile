@@ -58,8 +58,12 @@ model: venv extraction
 BLOCKS = core bias ifbuf decoupling
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# The kit's PCell library writes and then removes a file of a fixed name in
+# the temporary folder when it loads, so each draw gets a folder of its own,
+# which lets two copies of the project draw at once.
 layout: venv
-	@for block in $(BLOCKS); do python3 layout/$$block.py || exit 1; done
+	@mkdir -p build && scratch=$$(mktemp -d $(CURDIR)/build/pycells.XXXXXX) && \
+	for block in $(BLOCKS); do TMPDIR=$$scratch python3 layout/$$block.py || exit 1; done; rm -rf $$scratch
 
 # The sign-off simulates the project's own extraction of each block, Magic's
 # netlist with the parallel fingers of each device merged, so that the rf

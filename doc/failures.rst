@@ -65,6 +65,16 @@ Layout fault stopped by its own build
    merged netlist and goes on when Magic's netlist cannot be taken, and the
    lvs check then fails on the layout.
 
+Fault build lost to the kit's temporary file
+   In the CI run of fdfd4b1 the start-up fault's build stopped in
+   ``make layout`` with no file ``/tmp/via_stack_code_pre.py``, and the
+   sign-off counted no catch. The kit's PCell library writes that file under
+   a fixed name in the temporary folder as it loads and removes it after,
+   and the sign-off builds the two circuit faults in two copies of the
+   project at once, so one draw removed the other's file. ``make layout``
+   now gives its draws a temporary folder of their own under ``build/``.
+   Two draws in two copies at once then both finished.
+
 Matrix-size row below its bound after the merge
    The model bench's chain run held about 2,100 equations with Magic's
    per-finger netlist, and its row asked for 1,500 or more so that a chain
