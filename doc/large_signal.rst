@@ -138,10 +138,9 @@ The chosen candidate gave these gains at the other corners, in the same runs.
 Results on the drawn core
 -------------------------
 
-``make p1db-sweep`` ran the conv bench on the merged extraction of the drawn
-core with the hold and the schematic followers with their RC filters at
-commit 680c7cb, at every corner from -45 to -15 dBm (``doc/p1db_sweep.md``).
-None of the 92 runs failed.
+``make p1db-sweep`` ran the conv bench on the merged extractions of all four
+drawn blocks, on the clone of the CI run of commit 74658a6, at every corner
+from -45 to -15 dBm (``doc/p1db_sweep.md``). None of the 92 runs failed.
 
 .. list-table::
    :header-rows: 1
@@ -151,26 +150,28 @@ None of the 92 runs failed.
      - Input P1dB (dBm)
      - IF rising up to -15 dBm
    * - tt
-     - 19.83
-     - -24.47
+     - 19.74
+     - -24.41
      - yes
    * - ss_hot
-     - 20.17
-     - -26.32
+     - 20.10
+     - -26.18
      - yes
    * - ss_cold
-     - 17.26
-     - -24.48
+     - 17.13
+     - -24.43
      - yes
    * - ff_cold
-     - 19.03
-     - -24.03
+     - 18.94
+     - -23.98
      - yes
 
 The stretch row's -28 dBm is met on the transistors at every corner. The aim
 of -25 dBm is met at tt, ss_cold and ff_cold and missed at ss_hot, where the
 quad's floor binds. Above about -20 dBm the LNA's cascode limits, and the IF
-output rises by 0.3 to 5 mV a step up to -15 dBm.
+output rises by 0.2 to 6 mV a step up to -15 dBm. The earlier sweep at
+commit 680c7cb, with only the core drawn, gave -24.47, -26.32, -24.48 and
+-24.03 dBm at the same corners.
 
 IF output above the knee
 ------------------------

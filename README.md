@@ -39,63 +39,66 @@ its gate, so that the IF output keeps rising up to -15 dBm
 ## Results
 
 Every figure below was made by one `bash .ci/run` on a clean clone of commit
-04996d0, which runs `signoff run` on `signoff/core.toml` and
-`signoff/frontend.toml`. Both gave SIGNOFF PASS, and `signoff/pending` held
-only the `tool:` row of the kit's LU.b (see Sign-off). The run took 23 min
-of tests. A second run on a clean clone of b7c40b3, after changes to the
-docs, the datasheet script and a docstring of the model bench, gave the same
-table and both SIGNOFF PASS in 24 min of tests. `make pex` on the same clone after the run replaced the core
-configuration's report, so its S11 row was read again from
-`signoff run signoff/core.toml --only spec` there, with the same figure.
-`doc/datasheet.md` was rebuilt from that run at commit 07d706e, after
-`make codes` and `make p1db-sweep` on the same clone, and holds every figure at
-every corner, the cascade budget, the four LNA current codes, the area and
-the plots. The core (LNA devices, Gilbert cell, bias mirrors and the
-common-mode hold) is simulated as the project's own extraction of
-`build/layout/core.gds`, capacitance only, with the fingers of each device
-merged back into the kit's multi-finger device (see Layout). The bias block,
-the IF followers with their RC filters, the decoupling, the inductors and
-the pads with their ESD devices are schematic, with estimated wire loads.
-The corners are tt at 1.2 V and 27 C, ss at 1.08 V with wcs passives at
-85 C and -20 C, and ff at 1.32 V and -20 C with bcs passives. Gain, NF, S11
-and power are at ib = 10.
+74658a6 with 8 cores and an empty HOME, which runs `signoff run` on the five
+configurations in `signoff/`. Each gave SIGNOFF PASS, and `signoff/pending`
+held only the `tool:` row of the kit's LU.b (see Sign-off). The run took
+12.6 min from the start of `.ci/run`, 12 min of it in tests.
+`doc/datasheet.md` was rebuilt from that run after `make codes` and
+`make p1db-sweep` on the same clone, at commit db89192, which adds the
+sweep's files, and holds every figure at every corner,
+the cascade budget, the four LNA current codes, the area and the plots.
+
+Every block but the inductors and the pads is simulated as drawn. The core
+(LNA devices, Gilbert cell, bias mirrors and the common-mode hold), the bias
+block, the IF followers with their RC filters and the decoupling are each
+the project's own extraction of its layout, capacitance only, with the
+fingers of each device merged back into the kit's multi-finger device (see
+Layout). The inductors and the pads with their ESD devices are schematic,
+and the routes between the blocks keep estimated wire loads. The corners are
+tt at 1.2 V and 27 C, ss at 1.08 V with wcs passives at 85 C and -20 C, and
+ff at 1.32 V and -20 C with bcs passives. Gain, NF, S11 and power are at
+ib = 10.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| conversion gain at tt | at least 14 dB | 19.82 dB | tt | extracted core, conv bench |
-| conversion gain | at least 14 dB | 17.27 dB | ss_cold | extracted core, conv bench |
-| LNA NF at 2.44 GHz | at most 4.0 dB | 2.00 dB | ss_hot | extracted core, noise bench |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -14.43 dB | ff_cold | extracted core, sparam bench |
+| conversion gain at tt | at least 14 dB | 19.74 dB | tt | extracted blocks, conv bench |
+| conversion gain | at least 14 dB | 17.13 dB | ss_cold | extracted blocks, conv bench |
+| LNA NF at 2.44 GHz | at most 4.0 dB | 2.00 dB | ss_hot | extracted blocks, noise bench |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -14.48 dB | ff_cold | extracted blocks, sparam bench |
 | S11 of the core configuration | at most -7 dB | -14.43 dB | ff_cold | extracted core, sparam bench of `signoff/core.toml` |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 3.33 | ss_hot | extracted core, sparam bench |
-| bias settling after the ramp | at most 2 us | 0.86 us | ss_cold | extracted core, settle bench |
-| supply current 2 us after the ramp | at least 1 mA | 3.14 mA | ss_cold | extracted core, settle bench |
-| IF offset sigma, 40 samples at 1.08 V | at most 15 mV | 6.04 mV | tt | extracted core, offset bench |
-| supply power | at most 9 mW | 6.42 mW | tt | extracted core, conv bench |
-| model gain agreement | at most 1 dB | 0.57 dB | ff_cold | model against the extracted core, model bench |
-| input P1dB (stretch) | at least -28 dBm | -25.94 dBm | ss_hot | model, model bench |
-| LNA NF at tt (stretch) | at most 3.0 dB | 1.72 dB | tt | extracted core, noise bench |
-| bias settling after en rises | at most 2 us | 1.12 us | ss_cold | extracted core, settle bench |
-| supply current 2 us after en rises | at least 1 mA | 3.14 mA | ss_cold | extracted core, settle bench |
-| Edwards-Sinsky mu, 0.1 to 10 GHz, all codes | above 1 | 1.0003 | ss_hot | extracted core, sparam bench |
-| supply current of every offset sample | at least 1 mA | 4.44 mA | tt, sample 6 | extracted core, offset bench |
-| conversion gain of the model | at least 14 dB | 17.47 dB | ss_cold | model, model bench |
-| model gain at -28 dBm against the transistors | at most 1 dB | 0.68 dB | ff_cold | model against the extracted core, model bench |
-| lead of each chain level in its own common-mode time constants | at least 5 | 5.11 | ss_hot | extracted core, model bench |
-| matrix size of the model's chain run | at least 800 | 856 | every corner | extracted core, model bench |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 3.34 | ss_hot | extracted blocks, sparam bench |
+| bias settling after the ramp | at most 2 us | 0.92 us | ss_cold | extracted blocks, settle bench |
+| supply current 2 us after the ramp | at least 1 mA | 3.10 mA | ss_cold | extracted blocks, settle bench |
+| IF offset sigma, 40 samples at 1.08 V | at most 15 mV | 6.42 mV | tt | extracted blocks, offset bench |
+| supply power | at most 9 mW | 6.37 mW | tt | extracted blocks, conv bench |
+| model gain agreement | at most 1 dB | 0.58 dB | ff_cold | model against the extracted blocks, model bench |
+| input P1dB (stretch) | at least -28 dBm | -25.83 dBm | ss_hot | model, model bench |
+| LNA NF at tt (stretch) | at most 3.0 dB | 1.72 dB | tt | extracted blocks, noise bench |
+| bias settling after en rises | at most 2 us | 1.21 us | ss_cold | extracted blocks, settle bench |
+| supply current 2 us after en rises | at least 1 mA | 3.10 mA | ss_cold | extracted blocks, settle bench |
+| Edwards-Sinsky mu, 0.1 to 10 GHz, all codes | above 1 | 1.0003 | ss_hot | extracted blocks, sparam bench |
+| supply current of every offset sample | at least 1 mA | 4.34 mA | tt, sample 32 | extracted blocks, offset bench |
+| conversion gain of the model | at least 14 dB | 17.34 dB | ss_cold | model, model bench |
+| model gain at -28 dBm against the transistors | at most 1 dB | 0.69 dB | ff_cold | model against the extracted blocks, model bench |
+| lead of each chain level in its own common-mode time constants | at least 5 | 5.02 | ss_hot | extracted blocks, model bench |
+| matrix size of the model's chain run | at least 917 | 918 | every corner | extracted blocks, model bench |
 | least ESD capacitance of a signal pin | at least 20 fF | 49.5 fF | ff_cold | pins bench |
-| ESD junction current at rf_in, -15 dBm | at most 1 nA | 0.097 nA | ss_hot | extracted core, pins bench |
-| LO leakage out of rf_in | at most -60 dBm | -130.37 dBm | ff_cold | extracted core, conv bench |
-| IF common mode with the LO running (stretch) | at least 0.3 V | 0.319 V | ss_hot | extracted core, conv bench |
-| overshoot of the common-mode hold | at most 20 % | 5.61 % | ss_hot | extracted core, cmloop bench |
-| time constant of the common-mode hold | at most 10 ns | 8.08 ns | ss_cold | extracted core, cmloop bench |
-| common-mode fall with 1.2 mA pulled from each mix node | at most 200 mV | 114.7 mV | ff_cold | extracted core, cmloop bench |
-| bleeds' source-gate voltage with en low | at most 0.35 V | 0.326 V | ss_cold | extracted core, cmloop bench |
+| ESD junction current at rf_in, -15 dBm | at most 1 nA | 0.097 nA | ss_hot | extracted blocks, pins bench |
+| LO leakage out of rf_in | at most -60 dBm | -130.39 dBm | ff_cold | extracted blocks, conv bench |
+| IF common mode with the LO running (stretch) | at least 0.3 V | 0.322 V | ss_hot | extracted blocks, conv bench |
+| overshoot of the common-mode hold | at most 20 % | 5.54 % | ss_hot | extracted blocks, cmloop bench |
+| time constant of the common-mode hold | at most 10 ns | 8.18 ns | ss_cold | extracted blocks, cmloop bench |
+| common-mode fall with 1.2 mA pulled from each mix node | at most 200 mV | 114.5 mV | ff_cold | extracted blocks, cmloop bench |
+| bleeds' source-gate voltage with en low | at most 0.35 V | 0.325 V | ss_cold | extracted blocks, cmloop bench |
+| bias block's output currents at the four LNA codes | within 5 % | 0.70 % | tt | extracted bias block alone, bias_currents bench of `signoff/bias.toml` |
+| followers' gain into 1 pF and 10 kohm at 10 MHz | at least -2 dB | -1.70 dB | ss_hot | extracted followers alone, follower_gain bench of `signoff/ifbuf.toml` |
+| decoupling impedance from its supply port at 2.44 GHz | at most 2 ohm | 1.59 ohm | ss_hot | rc extraction of the decoupling alone, decoupling_impedance bench of `signoff/decoupling.toml` |
 
-The last sixteen rows are the project's own. The model's gain row holds the
-model's own gain to the specification's 14 dB at every corner. The
-matrix-size row fails a chain run on any schematic block: the lower chain
-run has 918 equations with every block's merged extraction, and 916, 910,
+The last nineteen rows are the project's own, the last three of them in
+the configurations of the bias block, the followers and the decoupling. The
+model's gain row holds the model's own gain to the specification's 14 dB at
+every corner. The matrix-size row fails a chain run on any schematic
+block: the lower chain run has 918 equations with every block's merged extraction, and 916, 910,
 866 and 824 with the decoupling, the followers, the bias block or the core
 on its schematic (762 with all four), so its bound is 917. The row at
 -28 dBm holds the model's gain to a transistor conv run at the stretch row's
@@ -111,28 +114,42 @@ time constant after steps of the current pulled from the mix nodes, its
 start-up after the supply ramp (a hold that had not started would let the
 common mode fall 0.37 V), and its bleeds held off once en falls.
 
+The lvs checks of the same run give the area of each drawn block.
+
+| block | area (um2) |
+|---|---|
+| core | 37,343 |
+| bias | 5,942 |
+| ifbuf | 3,076 |
+| decoupling | 12,432 each, one on vdd_lna and one on vdd_mix |
+
+The followers' bench holds the mix nodes at 0.70 V at every corner and
+prints the followers' output common mode for information, which no row
+holds. It read 0.264 V at ss_cold in the run above, against 0.412 V at the
+IF pins of the whole chain in the conv bench there.
+
 mu stays just above 1 because port 2 of the sparam bench sees Ld almost as a
 short at low frequency through its 5 kohm reference, so |S22| is close to 1.
 K is the meaningful margin there. The specification sets K on the schematic.
-It is judged here on the extracted core, the harder case, and `make corners`
+It is judged here on the extracted blocks, the harder case, and `make corners`
 prints the schematic figure.
 
 The retune for the kit's rf devices and the ESD, and the large-signal path
 after it, aimed at a worst gain of at least 16.5 dB, a worst LNA NF of at
 most 3.0 dB, a worst S11 of at most -12 dB and a supply power of at most
-7.5 mW at tt, and the run above holds all four (17.27 dB, 2.00 dB,
--14.43 dB and 6.42 mW). In the retune the match moved most. With the fingers merged, the 150 fF stand-in at
+7.5 mW at tt, and the run above holds all four (17.13 dB, 2.00 dB,
+-14.48 dB and 6.37 mW). In the retune the match moved most. With the fingers merged, the 150 fF stand-in at
 rf_in replaced by the pad and the kit's diodes, and the first cut's 9.1 nH Lg
 and 2.15 nH Ls, the worst in-band S11 at tt read -8.07 dB. Lg is now 11 nH on
 the board and Ls 1.55 nH, chosen from a sweep of both at the four corners
 (`doc/failures.rst`, Match lost with the kit's rf devices and the ESD). The
-offset sigma is 6.04 mV. It was 3.97 mV with Magic's per-finger netlist,
+offset sigma is 6.42 mV. It was 3.97 mV with Magic's per-finger netlist of the core,
 because the kit's per-instance mismatch now draws once for each multi-finger
 device instead of once for each finger. The hold is off at small signals, so
 its bleeds add no offset there.
 
 The noise bench also prints the receiver's noise figure as a Friis estimate,
-2.00 dB at tt and 2.33 dB at ss_hot on the extracted core. It is a
+2.01 dB at tt and 2.33 dB at ss_hot on the extracted blocks. It is a
 double-sideband estimate, because image noise is not counted. ngspice has no
 periodic noise analysis, so the bench holds the quad in one state by tying
 its gates 0.3 V either side of lo_cm, and the mixer's share of the held
@@ -143,8 +160,8 @@ By hand, 4kTR of 420 ohm gives 3.7 nV/rtHz across the two gates, which
 the 19 dB from the pin to the mix nodes at ss_cold refers to about
 0.4 nV/rtHz at the pin, against the LNA's added 1.0 nV/rtHz. That estimate
 was not run, and the datasheet's cascade budget carries it as the
-followers' share. The held chain passes 11.2 dB less
-than the LNA alone at tt (13.8 dB at ss_cold), because the 3 pF IF
+followers' share. The held chain passes 11.3 dB less
+than the LNA alone at tt (13.9 dB at ss_cold), because the 3 pF IF
 capacitors shunt the mix nodes at the RF, and the measurement refuses a hold
 that passes more than 20 dB less.
 
@@ -152,19 +169,19 @@ Against the schematic of the same circuits at tt with the schematic's own
 estimated wire loads (19.59 dB from `scripts/sim conv tt`, and an LNA NF of
 2.03 dB and a Friis estimate of 2.37 dB from `scripts/sim noise tt`, both
 run at commit ab96dd2), the extracted blocks read 0.15 dB more gain
-(19.74 dB) and a lower LNA NF (1.72 dB, Friis 2.01 dB) in the clean run of
-`signoff run signoff/frontend.toml --only faults` at the same commit. The
-schematic's devices carry the kit's pre-layout estimate of fringe and overlap
-capacitance (`pre_layout=1`), which the extracted devices leave out in favour
+(19.74 dB) and a lower LNA NF (1.72 dB, Friis 2.01 dB) in the CI run
+above. The schematic's devices carry the kit's pre-layout estimate of
+fringe and overlap capacitance (`pre_layout=1`), which the extracted devices leave out in favour
 of the extracted wires.
 
-The model's gain at -55 dBm lies within 0.09 to 0.57 dB of the transistors'
+The model's gain at -55 dBm lies within 0.08 to 0.58 dB of the transistors'
 at each corner. The stretch P1dB row is taken from the model, as the
-specification asks, and it is met at every corner, -25.94 dBm at ss_hot the
-least. The transistors' own sweep (`make p1db-sweep`, `doc/p1db_sweep.md`)
-puts the input P1dB at -24.47 dBm at tt, -26.32 dBm at ss_hot,
--24.48 dBm at ss_cold and -24.03 dBm at ff_cold, and the IF
-output rises with the input up to -15 dBm at every corner. Before the
+specification asks, and it is met at every corner, -25.83 dBm at ss_hot the
+least. The transistors' own sweep on the extracted blocks
+(`make p1db-sweep` on the clone of the CI run, `doc/p1db_sweep.md`) puts
+the input P1dB at -24.41 dBm at tt, -26.18 dBm at ss_hot, -24.43 dBm at
+ss_cold and -23.98 dBm at ff_cold, and the IF output rises with the input
+up to -15 dBm at every corner. None of its 92 runs failed. Before the
 large-signal path it was -30.92 dBm at tt and -33.14 dBm at ss_hot
 (`doc/large_signal.rst`).
 
@@ -175,14 +192,14 @@ drawn. The fault that removes the start-up device fails the start-up row at
 ss_cold (0.13 mA), where the loop stays in its zero-current state. The
 decimal point slipped in the width of the bias output that feeds the mixer
 (`tests/faults/mixer_mirror_width.patch`) takes the conversion gain to
-0.02 dB at ss_cold and under 6 dB at every corner, and the conversion-gain
-row catches it. Both were run once by hand with
+0.02 dB at ss_cold and to 5.84 dB at best over the four corners, and the
+conversion-gain row catches it. Both were run once by hand with
 `signoff run signoff/frontend.toml --only faults` at commit ab96dd2, which
-printed 'caught by' for each. The slipped mirror was aimed at the model's
-gain row before, which reran the model bench at ss_cold for about 6 min of
-the CI run, and the conv bench at the four corners takes about half of
-that. The planted layout fault, a via stack left out of the ls path, fails
-lvs.
+printed 'caught by' for each, and the CI run above caught both again. The
+two took 80 s of that run together, each with its build of every block.
+The planted layout fault of the core, a via stack left out of the ls path,
+fails lvs.
+
 Every bench but the offset and pins runs was also run once at the crossing
 corners that the ranges allow, on the merged extractions of all four drawn
 blocks at commit ab96dd2 (`doc/crossings.rst`). No row of the
@@ -226,8 +243,9 @@ about 1.0 fF to each LO gate line (the Gilbert cell's own extraction). The
 two load strings reach mix_p and mix_n on Metal2 and Metal3 lanes. The
 bleeds' row ends on two mix_p drain strips, which exact common centroid needs
 with 30 and 30 fingers, so mix_p carries about 5 fF more junction on its
-3 pF. The conv bench of the CI run above puts the LO feedthrough at tt at
--60.56 dB on the extracted core.
+3 pF. In the CI run above the model bench puts the LO feedthrough at the
+mix nodes at tt at -58.55 dB, and the conv bench puts it at the IF pins,
+behind the followers' RC filters, at -92.57 dB.
 
 Magic extracts one device a gate finger, and the kit's rf transistor adds
 its fixed 40 ohm gate resistance to every device, so fifteen single-finger
@@ -385,7 +403,7 @@ putting it all at -28 dBm. A chain that never falls 1 dB is fitted up to
 -16 dBm.
 
 The model bench is one command bench, `python3 -m measure.model_bench`,
-listing core, bias and ifbuf. At each corner it writes its decks from
+listing core, bias, ifbuf and decoupling. At each corner it writes its decks from
 `benches/model/` and `benches/conv.sp`, each with the sign-off's header and
 netlist included before `frontend.sp`, because ngspice keeps the first
 definition of a subcircuit and the extracted core must be that one. It runs
@@ -416,28 +434,29 @@ its own step's time constants, chain_lead_time_constants, which the row
 model_chain_settling holds at five or more. A chain that settles too slowly
 thus fails a row and still prints its gain. The bench also prints
 chain_circuit_equations, the size of the lower chain run's matrix, which is
-856 with the merged extracted core and 762 with the schematic core, and a
-row of the project's own holds it at 800 or more. Every block run must also show in its log that ngspice ignored the
-copy of core in `frontend.sp`. Each run folder holds `model.json` with the figures, the
+918 with every block's merged extraction and 762 with every block on its
+schematic, and a row of the project's own holds it at 917 or more. Every
+block run must also show in its log that ngspice ignored the copy of core
+in `frontend.sp`. Each run folder holds `model.json` with the figures, the
 block figures, the parameters and the model's gain curve.
 
-The CI run of 04996d0 gave, with the transistors' P1dB from the sweep of
+The CI run of 74658a6 gave, with the transistors' P1dB from the sweep of
 `make p1db-sweep` on the same clone at every corner (`doc/p1db_sweep.md`):
 
 | corner | model gain | transistor gain | gain_error_db | model at -28 dBm | transistors at -28 dBm | model P1dB | transistor P1dB |
 |---|---|---|---|---|---|---|---|
-| tt | 20.16 dB | 19.82 dB | 0.34 | 19.78 dB | 20.34 dB | -24.33 dBm | -24.47 dBm |
-| ss_hot | 20.09 dB | 20.18 dB | 0.09 | 19.49 dB | 19.72 dB | -25.94 dBm | -26.32 dBm |
-| ss_cold | 17.47 dB | 17.27 dB | 0.20 | 17.15 dB | 17.83 dB | -24.38 dBm | -24.48 dBm |
-| ff_cold | 19.60 dB | 19.03 dB | 0.57 | 19.23 dB | 19.91 dB | -23.99 dBm | -24.03 dBm |
+| tt | 20.08 dB | 19.74 dB | 0.34 | 19.71 dB | 20.28 dB | -24.28 dBm | -24.41 dBm |
+| ss_hot | 20.02 dB | 20.11 dB | 0.08 | 19.44 dB | 19.68 dB | -25.83 dBm | -26.18 dBm |
+| ss_cold | 17.34 dB | 17.13 dB | 0.20 | 17.03 dB | 17.71 dB | -24.34 dBm | -24.43 dBm |
+| ff_cold | 19.52 dB | 18.94 dB | 0.58 | 19.15 dB | 19.84 dB | -23.97 dBm | -23.98 dBm |
 
-The model's P1dB lies within 0.38 dB of the sweep at every corner, so
+The model's P1dB lies within 0.35 dB of the sweep at every corner, so
 the stretch row is judged on a model that follows the transistors. At
 -28 dBm, below the knee, the transistors expand by up to 0.6 dB, which a
 compressive cubic held at its peak cannot follow. The nearest cubic shares
 that miss between the small-signal gain, the expansion and the knee, and
-the model reads 0.23 to 0.68 dB low at -28 dBm, inside the row's 1 dB. The
-price is a small-signal gain up to 0.57 dB above the transistors' at
+the model reads 0.25 to 0.69 dB low at -28 dBm, inside the row's 1 dB. The
+price is a small-signal gain up to 0.58 dB above the transistors' at
 ff_cold, inside the agreement row's 1 dB. Above the knee the model
 compresses more softly than the transistors, and from -22 to -15 dBm it
 reads up to 2.35 dB above the sweep at ff_cold and 1.64 dB at tt.
@@ -479,15 +498,17 @@ KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
 `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest, and klayout with
 psutil for the layout scripts, pinned in `requirements.txt`), and Icarus
 Verilog for the model. A whole CI run, `bash .ci/run` on a clean clone with
-8 cores and an empty HOME, took 23 min of tests for commit 04996d0, and
-23.5 min from the start of `.ci/run` with the packages installed, under the
-aim of 25 minutes. The run of b7c40b3 took 24 min of tests and 24.5 min in
-all. The CI log lists the run time of every bench at every
-corner. The model bench is the longest, 784 to 805 s a corner, although its
-ten chain levels run as three simulations side by side, against 106 to
-116 s for the extracted conv bench and 286 to 293 s for the cmloop bench.
-The two circuit faults took 387 s together, most of it the model fault's
-rerun of the model bench at ss_cold.
+8 cores and an empty HOME, took 12 min of tests for commit 74658a6, and
+12.6 min from the start of `.ci/run` with the packages installed, under the
+aim of 25 minutes. The CI log lists the run time of every bench at every
+corner. The model bench is the longest, 503 to 512 s a corner, although its
+ten chain levels run as three simulations side by side, against 57 to 69 s
+for the conv bench and 190 to 197 s for the cmloop bench. The two circuit
+faults took 80 s together. Every transient deck selects ngspice's KLU
+solver, because the extracted coupling capacitors made the default solver's
+fill-in eight times larger and the CI run of 2d771a4 take 52 min of tests
+(`doc/failures.rst`, Transients slowed by the extracted blocks). The noise
+decks keep the default solver, which `.noise` needs.
 
 ## Sign-off
 
@@ -519,9 +540,9 @@ The inductors and the pads are not drawn, so they are schematic, the pads
 with an estimated capacitance, and the datasheet estimates their area. The
 routes between the blocks keep estimated wire loads. The input P1dB meets
 the stretch row's -28 dBm at every corner of the sign-off on the
-transistors' sweep, and the aim of -25 dBm at all but ss_hot (-26.32 dBm,
-from the sweep at commit 04996d0, before the blocks were drawn, and not run
-again). At the ss_hot_bcs crossing the chain loses 1.53 dB at -28 dBm, so
+transistors' sweep, and the aim of -25 dBm at all but ss_hot (-26.18 dBm,
+from the sweep on the extracted blocks on the clone of the CI run of
+74658a6). At the ss_hot_bcs crossing the chain loses 1.53 dB at -28 dBm, so
 its P1dB lies below -28 dBm there, and the headroom rule of 50 mV above
 saturation is not met by the quad and the Gm pair at -28 dBm at ss_hot
 (`doc/large_signal.rst`). The IF common mode with the LO running meets its
