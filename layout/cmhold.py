@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import drawing  # noqa: E402
-from drawing import rect  # noqa: E402
+from drawing import rect, square, um  # noqa: E402
 from mirrors import PAD, STRIP, Mos, stack  # noqa: E402
 
 TOP = 18.4
@@ -39,14 +39,6 @@ BRANCH_Y = {"mix_p": 17.88, "mix_n": 16.7}
 BAND = {"mix_n": (5.6, 7.4), "mix_p": (7.8, 9.6)}
 RISER_WIDTH = 2.4
 RISER_PITCH = 3.4
-
-
-def um(value):
-    return f"{value:.3f}u"
-
-
-def square(cell, net, layer, x, y, half=0.25):
-    rect(cell, net, layer, x - half, y - half, x + half, y + half)
 
 
 def padded_stack(cell, net, x, y, bottom, top):

@@ -57,11 +57,19 @@ def bounds(instance):
     return instance.dbbox()
 
 
+def um(value):
+    return f"{value:.3f}u"
+
+
 def rect(cell, net, layer_name, x1, y1, x2, y2):
     shape = cell.shapes(layer(cell.layout(), layer_name)).insert(
         pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
     shape.set_property("net", net)
     return shape
+
+
+def square(cell, net, layer_name, x, y, half=0.25):
+    rect(cell, net, layer_name, x - half, y - half, x + half, y + half)
 
 
 def wire(cell, net, layer_name, points, width):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import drawing  # noqa: E402
-from drawing import device, pin, rect, via  # noqa: E402
+from drawing import device, pin, rect, square, um, via  # noqa: E402
 
 PITCH = 0.51
 VIA = 0.19
@@ -42,14 +42,6 @@ PROBE_Y = 24.0
 LANE_X = {"mix_p": CIF_X + CIF_SIDE / 2 - 1.7, "mix_n": CIF_X + CIF_SIDE / 2 + 1.7}
 LANE_WIDTH = 2.4
 LANE_BOTTOM = -7.9
-
-
-def um(value):
-    return f"{value:.3f}u"
-
-
-def square(cell, net, layer, x, y, half):
-    rect(cell, net, layer, x - half, y - half, x + half, y + half)
 
 
 def tie(cell, x1, y1, x2, y2):

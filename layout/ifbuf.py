@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import drawing  # noqa: E402
-from drawing import cuts, device, pin, rect, via  # noqa: E402
+from drawing import cuts, device, pin, rect, square, um, via  # noqa: E402
 
 # floorplan
 # Both rows and the filters lie under the two capacitors, whose Metal5 plates
@@ -49,14 +49,6 @@ GATE_RISER = {"gate_p": PLATE + CAP_SIDE + TAB_DROP, "gate_n": WIDTH - PLATE - C
 # Metal4 columns
 IF_X = {"if_p": AXIS - 4.5, "if_n": AXIS + 4.5}
 VSS_STACKS = [1.5, 4.0, 6.5]
-
-
-def um(value):
-    return f"{value:.3f}u"
-
-
-def square(cell, net, layer, x, y, half=0.25):
-    rect(cell, net, layer, x - half, y - half, x + half, y + half)
 
 
 def stack(cell, net, x, y, bottom, top):
