@@ -191,12 +191,12 @@ merges every block again, so the sign-off simulates the patched block as
 drawn. The fault that removes the start-up device fails the start-up row at
 ss_cold (0.13 mA), where the loop stays in its zero-current state. The
 decimal point slipped in the width of the bias output that feeds the mixer
-(`tests/faults/mixer_mirror_width.patch`) takes the conversion gain to
-0.02 dB at ss_cold and to 5.84 dB at best over the four corners, and the
-conversion-gain row catches it. Both were run once by hand with
-`signoff run signoff/frontend.toml --only faults` at commit ab96dd2, which
-printed 'caught by' for each, and the CI run above caught both again. The
-two took 80 s of that run together, each with its build of every block.
+(`tests/faults/mixer_mirror_width.patch`) starves the Gilbert cell, and the
+model, fitted to block runs of the patched blocks, reads a gain of 4.78 dB
+at ss_cold and at most 8.40 dB over the four corners, so the model's gain
+row catches it. Both were run once by hand with
+`signoff run signoff/frontend.toml --only faults` before the CI run, which
+printed 'caught by' for each, and the CI run above caught both again.
 The planted layout fault of the core, a via stack left out of the ls path,
 fails lvs.
 
