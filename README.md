@@ -39,11 +39,13 @@ its gate, so that the IF output keeps rising up to -15 dBm
 ## Results
 
 Every figure below was made by one `bash .ci/run` on a clean clone of commit
-74658a6 with 8 cores and an empty HOME, which runs `signoff run` on the five
+d8f42da with 8 cores and an empty HOME, which runs `signoff run` on the five
 configurations in `signoff/`. Each gave SIGNOFF PASS, and `signoff/pending`
 held only the `tool:` row of the kit's LU.b (see Sign-off). The run took
-12.6 min from the start of `.ci/run`, 12 min of it in tests.
-`doc/datasheet.md` was rebuilt from that run after `make codes` and
+26.3 min from the start of `.ci/run`, 26 min of it in tests. The CI run of
+commit 74658a6, before the mixer-width fault was held by the model's gain
+row again, gave the same figure in every row and the same areas.
+`doc/datasheet.md` was rebuilt from that earlier run after `make codes` and
 `make p1db-sweep` on the same clone, at commit db89192, which adds the
 sweep's files, and holds every figure at every corner,
 the cascade budget, the four LNA current codes, the area and the plots.
@@ -79,6 +81,7 @@ ib = 10.
 | Edwards-Sinsky mu, 0.1 to 10 GHz, all codes | above 1 | 1.0003 | ss_hot | extracted blocks, sparam bench |
 | supply current of every offset sample | at least 1 mA | 4.34 mA | tt, sample 32 | extracted blocks, offset bench |
 | conversion gain of the model | at least 14 dB | 17.34 dB | ss_cold | model, model bench |
+| conversion gain of the model at ss_cold | at least 14 dB | 17.34 dB | ss_cold | model, model bench |
 | model gain at -28 dBm against the transistors | at most 1 dB | 0.69 dB | ff_cold | model against the extracted blocks, model bench |
 | lead of each chain level in its own common-mode time constants | at least 5 | 5.02 | ss_hot | extracted blocks, model bench |
 | matrix size of the model's chain run | at least 917 | 918 | every corner | extracted blocks, model bench |
@@ -94,10 +97,11 @@ ib = 10.
 | followers' gain into 1 pF and 10 kohm at 10 MHz | at least -2 dB | -1.70 dB | ss_hot | extracted followers alone, follower_gain bench of `signoff/ifbuf.toml` |
 | decoupling impedance from its supply port at 2.44 GHz | at most 2 ohm | 1.59 ohm | ss_hot | rc extraction of the decoupling alone, decoupling_impedance bench of `signoff/decoupling.toml` |
 
-The last nineteen rows are the project's own, the last three of them in
+The last twenty rows are the project's own, the last three of them in
 the configurations of the bias block, the followers and the decoupling. The
 model's gain row holds the model's own gain to the specification's 14 dB at
-every corner. The matrix-size row fails a chain run on any schematic
+every corner, and its copy at ss_cold alone is the target of the mixer-width
+fault. The matrix-size row fails a chain run on any schematic
 block: the lower chain run has 918 equations with every block's merged extraction, and 916, 910,
 866 and 824 with the decoupling, the followers, the bias block or the core
 on its schematic (762 with all four), so its bound is 917. The row at
@@ -193,10 +197,12 @@ ss_cold (0.13 mA), where the loop stays in its zero-current state. The
 decimal point slipped in the width of the bias output that feeds the mixer
 (`tests/faults/mixer_mirror_width.patch`) starves the Gilbert cell, and the
 model, fitted to block runs of the patched blocks, reads a gain of 4.78 dB
-at ss_cold and at most 8.40 dB over the four corners, so the model's gain
-row catches it. Both were run once by hand with
-`signoff run signoff/frontend.toml --only faults` before the CI run, which
-printed 'caught by' for each, and the CI run above caught both again.
+at ss_cold. The fault is aimed at a copy of the model's gain row that holds
+ss_cold alone, so that it reruns one model bench and not four. Both faults
+were run once by hand with `signoff run signoff/frontend.toml --only faults`
+before the CI run, with the mixer-width fault then aimed at the row of every
+corner, where it read at most 8.40 dB, and each printed 'caught by'. The CI
+run above caught both again.
 The planted layout fault of the core, a via stack left out of the ls path,
 fails lvs.
 
