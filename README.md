@@ -39,12 +39,12 @@ its gate, so that the IF output keeps rising up to -15 dBm
 ## Results
 
 Every figure below was made by one `bash .ci/run` on a clean clone of commit
-d8f42da with 8 cores and an empty HOME, which runs `signoff run` on the five
+4de03b2 with 8 cores and an empty HOME, which runs `signoff run` on the five
 configurations in `signoff/`. Each gave SIGNOFF PASS, and `signoff/pending`
 held only the `tool:` row of the kit's LU.b (see Sign-off). The run took
-26.3 min from the start of `.ci/run`, 26 min of it in tests. The CI run of
-commit 74658a6, before the mixer-width fault was held by the model's gain
-row again, gave the same figure in every row and the same areas.
+23.4 min from the start of `.ci/run`, 23 min of it in tests. The CI run of
+commit 74658a6, before the mixer-width fault was aimed at the model's gain,
+gave the same figure in every row and the same areas.
 `doc/datasheet.md` was rebuilt from that earlier run after `make codes` and
 `make p1db-sweep` on the same clone, at commit db89192, which adds the
 sweep's files, and holds every figure at every corner,
@@ -504,13 +504,18 @@ KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the
 `.venv` (numpy, scipy, scikit-rf, matplotlib, pytest, and klayout with
 psutil for the layout scripts, pinned in `requirements.txt`), and Icarus
 Verilog for the model. A whole CI run, `bash .ci/run` on a clean clone with
-8 cores and an empty HOME, took 12 min of tests for commit 74658a6, and
-12.6 min from the start of `.ci/run` with the packages installed, under the
+8 cores and an empty HOME, took 23 min of tests for commit 4de03b2, and
+23.4 min from the start of `.ci/run` with the packages installed, under the
 aim of 25 minutes. The CI log lists the run time of every bench at every
-corner. The model bench is the longest, 503 to 512 s a corner, although its
-ten chain levels run as three simulations side by side, against 57 to 69 s
-for the conv bench and 190 to 197 s for the cmloop bench. The two circuit
-faults took 80 s together. Every transient deck selects ngspice's KLU
+corner. The model bench is the longest, 740 to 777 s a corner, although its
+ten chain levels run as three simulations side by side, against 89 to 121 s
+for the conv bench and 297 to 309 s for the cmloop bench. The two circuit
+faults took 378 s together, most of it the model bench at ss_cold on the
+patched blocks. The CI run of 74658a6 took 12 min of tests, with the
+mixer-width fault aimed at the transistors' gain, on a faster machine. Run
+alone at tt with `signoff sim`, the model bench took 396 s on the machine
+of the 4de03b2 run and 4.8 min on the earlier one. Every transient deck
+selects ngspice's KLU
 solver, because the extracted coupling capacitors made the default solver's
 fill-in eight times larger and the CI run of 2d771a4 take 52 min of tests
 (`doc/failures.rst`, Transients slowed by the extracted blocks). The noise
