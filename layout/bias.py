@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import drawing  # noqa: E402
-from drawing import rect, via  # noqa: E402
+from drawing import rect, um, via  # noqa: E402
 from mirrors import STRIP, stack  # noqa: E402
 
 # output unit widths in um, one pmos finger each
@@ -86,7 +86,7 @@ class Device:
     that narrow fingers, whose pitch differs, are placed right too."""
 
     def __init__(self, cell, name, kind, w, l, ng, x, y):
-        instance = drawing.device(cell, name, kind, {"w": f"{w:.3f}u", "l": f"{l:g}u", "ng": ng}, x, y)
+        instance = drawing.device(cell, name, kind, {"w": um(w), "l": f"{l:g}u", "ng": ng}, x, y)
         layout = cell.layout()
         master = layout.cell(instance.cell_index)
         metal = sorted({round(s.dbbox().center().x, 3) for s in master.shapes(drawing.layer(layout, "Metal1")).each()})
