@@ -458,4 +458,9 @@ that bear on them, and the findings of that work.
        a net moves the count, and the row then fails until it is set again
        from both runs.
      - the model_extracted_core row at every corner
-
+   * - C1
+     - The ports table and the datasheet gave 50 to 125% as the LNA's own
+       current, which follows iref_lna less than in proportion.
+     - minor
+     - Both give the share of iref_lna.
+     - the bias_output_currents row at tt

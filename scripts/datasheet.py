@@ -970,8 +970,11 @@ def codes_lines(inputs):
     return ["## LNA current codes", "",
             f"Each code at {TYPICAL} on the extracted core. The conversion gain, noise figures and supply power "
             f"are from make codes in {relative(inputs.arguments.codes)}, and S11 and K from the sparam bench of "
-            "the sign-off run. The LNA current is given as a share of its nominal value at ib = 10.", ""] + table(
-        ["ib1 ib0", "LNA current", "conversion gain (dB)", "LNA NF (dB)", "chain NF, Friis (dB)",
+            f"the sign-off run. The second column gives a share of the nominal value at ib = {GUARANTEED_CODE}. "
+            "The share is that of the bias block's LNA reference current (iref_lna). The LNA's own current "
+            "follows it less than in proportion, because M1 runs at a higher drain voltage than its mirror "
+            "diode.", ""] + table(
+        ["ib1 ib0", "LNA reference current", "conversion gain (dB)", "LNA NF (dB)", "chain NF, Friis (dB)",
          "S11, 2.40 to 2.48 GHz (dB)", "K, 0.1 to 10 GHz", "supply power (mW)"], rows) + [""]
 
 

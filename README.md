@@ -49,6 +49,11 @@ gave the same figure in every row and the same areas.
 `make p1db-sweep` on the same clone, at commit db89192, which adds the
 sweep's files, and holds every figure at every corner,
 the cascade budget, the four LNA current codes, the area and the plots.
+Its Ports row for ib1 and ib0, and the text and second column heading of its
+table of LNA current codes, were later edited by hand to what
+`scripts/datasheet.py` now writes from the same figures, and both sections
+were compared with the output of the script's own functions. No figure
+changed.
 
 Every block but the inductors and the pads is simulated as drawn. The core
 (LNA devices, Gilbert cell, bias mirrors and the common-mode hold), the bias
@@ -321,7 +326,7 @@ followers and 18.70 um for the decoupling, against 20 um.
 | lo_p, lo_n | in | differential LO, 2.43 GHz, 0.3 V peak a side through 50 ohm, AC-coupled on chip |
 | if_p, if_n | out | differential IF, each loaded by 1 pF and 10 kohm, near 0.54 V DC at tt |
 | en | in | 1 turns the front end on, 0 stops the reference and every mirror |
-| ib1, ib0 | in | LNA current at 50, 75, 100 and 125% of nominal for codes 00 to 11 |
+| ib1, ib0 | in | LNA bias reference at 50, 75, 100 and 125% of nominal for codes 00 to 11 |
 | vdd_lna, vdd_mix, vdd_if, vdd_bias | supply | the one 1.2 V core supply, bonded to four pins so that each block's current can be measured |
 | vss | supply | ground |
 

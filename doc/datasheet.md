@@ -79,7 +79,7 @@ The pins of the cotton_rx subcircuit, in its order.
 | lo_p, lo_n | in | differential LO, 2.43 GHz, 0.3 V peak a side through 50 ohm, AC-coupled on chip |
 | if_p, if_n | out | differential IF, each loaded by 1 pF and 10 kohm, near 0.54 V DC at tt |
 | en | in | 1 turns the front end on, 0 stops the reference and every mirror |
-| ib1, ib0 | in | LNA current at 50, 75, 100 and 125% of nominal for codes 00 to 11 |
+| ib1, ib0 | in | LNA bias reference at 50, 75, 100 and 125% of nominal for codes 00 to 11 |
 | vdd_lna, vdd_mix, vdd_if, vdd_bias | supply | the one 1.2 V core supply, bonded to four pins so that each block's current can be measured |
 | vss | supply | ground |
 
@@ -96,9 +96,9 @@ The table gives the common mode of the IF pins with the LO running, and the LO p
 
 ## LNA current codes
 
-Each code at tt on the extracted core. The conversion gain, noise figures and supply power are from make codes in build/codes, and S11 and K from the sparam bench of the sign-off run. The LNA current is given as a share of its nominal value at ib = 10.
+Each code at tt on the extracted core. The conversion gain, noise figures and supply power are from make codes in build/codes, and S11 and K from the sparam bench of the sign-off run. The second column gives a share of the nominal value at ib = 10. The share is that of the bias block's LNA reference current (iref_lna). The LNA's own current follows it less than in proportion, because M1 runs at a higher drain voltage than its mirror diode.
 
-| ib1 ib0 | LNA current | conversion gain (dB) | LNA NF (dB) | chain NF, Friis (dB) | S11, 2.40 to 2.48 GHz (dB) | K, 0.1 to 10 GHz | supply power (mW) |
+| ib1 ib0 | LNA reference current | conversion gain (dB) | LNA NF (dB) | chain NF, Friis (dB) | S11, 2.40 to 2.48 GHz (dB) | K, 0.1 to 10 GHz | supply power (mW) |
 |---|---|---|---|---|---|---|---|
 | 00 | 50% | 17.23 | 2.02 | 2.45 | -17.48 | 4.60 | 5.06 |
 | 01 | 75% | 18.76 | 1.83 | 2.16 | -22.53 | 3.99 | 5.73 |
